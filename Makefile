@@ -1,0 +1,82 @@
+# naplayout-primitives
+
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+
+PDK ?= sky130A
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+
+# Cells, each from its generator in layout/
+CELLS = nap_caparray
+nap_caparray_SOURCE = layout/caparray.tcl
+nap_caparray_PROC = nap::caparray
+
+GDS = $(CELLS:%=build/gds/%.gds)
+NETLISTS = netlist/nap_caparray.spice
+CONFIGS = primitives bioamp pump
+
+# Expected units of the array, from the front end's capacitor table
+CAPARRAY_GROUPS = XP:INP=32 XN:INN=32 XP:V2N=2 XN:V2P=2 YP:V2P=25 YN:V2N=25 YP:OUTP=2 YN:OUTN=2
+
+.PHONY: all test check signoff pdk venv clean
+
+all: $(GDS) $(NETLISTS)
+
+# Schematics typed out by their scripts
+netlist/nap_%.spice: netlist/%.tcl
+	@echo "netlist: nap_$*"
+	@tclsh $< $@
+
+pdk:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -r "$(MAGICRC)" || { echo "no Magic set-up at $(MAGICRC)"; exit 1; }
+
+# One run folder per cell, so that make -j is safe
+.SECONDEXPANSION:
+build/gds/%.gds: $$($$*_SOURCE) layout/common.tcl | pdk
+	@echo "layout: $*"
+	@rm -rf build/run/layout/$* && mkdir -p build/run/layout/$* build/gds
+	@printf '%s\n' \
+	    'if {[catch {' \
+	    '    source ../../../../layout/common.tcl' \
+	    '    source ../../../../$($*_SOURCE)' \
+	    '    nap::write_gds $* $($*_PROC) {} $*.gds' \
+	    '} message]} {puts stderr $$message; exit 1}' \
+	    'quit -noprompt' > build/run/layout/$*/build.tcl
+	@cd build/run/layout/$* && $(MAGIC) build.tcl < /dev/null > magic.log 2>&1 \
+	    || { grep -v RLIMIT magic.log | tail -n 20; exit 1; }
+	@mv build/run/layout/$*/$*.gds $@
+
+# Python tools for the project's own tests
+$(VENV)/done: requirements.txt
+	@echo "venv: $(VENV)"
+	@python3 -m venv $(VENV)
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+venv: $(VENV)/done
+
+# Layout checks on the built cells
+check: build/gds/nap_caparray.gds | pdk
+	@rm -rf build/run/check/caparray && mkdir -p build/run/check/caparray
+	@cd build/run/check/caparray && CHECK_GDS=../../../gds/nap_caparray.gds CHECK_CELL=nap_caparray \
+	    $(MAGIC) ../../../../check/extract.tcl < /dev/null > magic.log 2>&1 \
+	    || { grep -v RLIMIT magic.log | tail -n 20; exit 1; }
+	@tclsh check/symmetry.tcl centre build/run/check/caparray/nap_caparray_flat.ext 0.1 "$(CAPARRAY_GROUPS)"
+
+test: all check $(VENV)/done
+	@$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,179 @@
+#!/usr/bin/env tclsh
+# Layout symmetry check
+#
+#   tclsh check/symmetry.tcl centre FILE.ext LIMIT "TOP:BOTTOM=COUNT ..."
+#     Each group of devices with the same first two terminal nets must have the
+#     given count, and its centroid must lie within LIMIT pitches of the centre
+#     of all devices. Devices with every terminal on one net are dummies.
+#
+#   Exit 0 on a pass, 1 on a failure, 2 when the input can't be read.
+
+namespace eval symmetry {}
+
+# Read the devices of a flat Magic extraction
+#   Returns {unit_nm devices}, each device {model x y terminals}
+proc symmetry::read_ext {path} {
+    if {![file readable $path]} {
+        error "no extraction file $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+
+    set unit_nm {}
+    set devices {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^scale\s} $line]} {
+            if {![regexp {^scale\s+\d+\s+\d+\s+(\d+)\s*$} $line -> lscale]} {
+                error "$path:$number: unreadable scale line: $line"
+            }
+            set unit_nm [expr {$lscale / 1.0e5}]
+        } elseif {[regexp {^device\s} $line]} {
+            if {![regexp {^device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s+(.*)$} \
+                    $line -> model x y rest]} {
+                error "$path:$number: unreadable device line: $line"
+            }
+
+            # Quoted names: the substrate, then each terminal
+            set names [regexp -all -inline {"([^"]*)"} $rest]
+            set terminals {}
+            foreach {quoted name} [lrange $names 2 end] {
+                lappend terminals $name
+            }
+            if {[llength $terminals] < 2} {
+                error "$path:$number: device with fewer than two terminals: $line"
+            }
+            lappend devices [list $model $x $y $terminals]
+        }
+    }
+    if {$unit_nm eq ""} {
+        error "$path: no scale line"
+    }
+    if {[llength $devices] == 0} {
+        error "$path: no devices"
+    }
+    return [list $unit_nm $devices]
+}
+
+# Most frequent step between neighbouring distinct coordinates
+proc symmetry::pitch {values axis} {
+    set distinct [lsort -integer -unique $values]
+    if {[llength $distinct] < 2} {
+        error "the devices lie in one line, so there is no pitch in $axis"
+    }
+    set counts [dict create]
+    foreach a [lrange $distinct 0 end-1] b [lrange $distinct 1 end] {
+        dict incr counts [expr {$b - $a}]
+    }
+    set best {}
+    set best_count 0
+    foreach step [lsort -integer [dict keys $counts]] {
+        if {[dict get $counts $step] > $best_count} {
+            set best $step
+            set best_count [dict get $counts $step]
+        }
+    }
+    return $best
+}
+
+# Parse "TOP:BOTTOM=COUNT ..." into a dict
+proc symmetry::parse_expect {text} {
+    set expect [dict create]
+    foreach item $text {
+        if {![regexp {^([^:=\s]+:[^:=\s]+)=(\d+)$} $item -> key count]} {
+            error "unreadable expectation '$item' (want TOP:BOTTOM=COUNT)"
+        }
+        dict set expect $key $count
+    }
+    if {[dict size $expect] == 0} {
+        error "no expected groups given"
+    }
+    return $expect
+}
+
+# Centroid of each group against the array centre
+#   Returns a list of failures and prints one line for each group
+proc symmetry::centre {devices expect limit} {
+    set xs {}
+    set ys {}
+    foreach device $devices {
+        lassign $device model x y terminals
+        lappend xs $x
+        lappend ys $y
+    }
+    set pitch_x [symmetry::pitch $xs x]
+    set pitch_y [symmetry::pitch $ys y]
+    set xs [lsort -integer $xs]
+    set ys [lsort -integer $ys]
+    set centre_x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    set centre_y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
+    puts [format "symmetry: %d devices, pitch %d x %d, centre (%.1f, %.1f)" \
+        [llength $devices] $pitch_x $pitch_y $centre_x $centre_y]
+
+    # Group by the first two terminals, dummies aside
+    set groups [dict create]
+    foreach device $devices {
+        lassign $device model x y terminals
+        if {[llength [lsort -unique $terminals]] == 1} continue
+        set key [join [lrange $terminals 0 1] :]
+        dict lappend groups $key [list $x $y]
+    }
+
+    set failures {}
+    foreach key [lsort [dict keys [dict merge $groups $expect]]] {
+        set points [expr {[dict exists $groups $key] ? [dict get $groups $key] : {}}]
+        set count [llength $points]
+        set wanted [expr {[dict exists $expect $key] ? [dict get $expect $key] : 0}]
+        set offset 0.0
+        if {$count > 0} {
+            set sum_x 0.0
+            set sum_y 0.0
+            foreach point $points {
+                lassign $point x y
+                set sum_x [expr {$sum_x + $x}]
+                set sum_y [expr {$sum_y + $y}]
+            }
+            set offset [expr {hypot(($sum_x / $count - $centre_x) / $pitch_x, \
+                ($sum_y / $count - $centre_y) / $pitch_y)}]
+        }
+        set verdict ok
+        if {$count != $wanted} {
+            set verdict "FAIL count"
+            lappend failures "$key has $count units, not $wanted"
+        } elseif {$offset > $limit} {
+            set verdict "FAIL centroid"
+            lappend failures [format "%s centroid %.4f pitch from the centre, over %s" $key $offset $limit]
+        }
+        puts [format "  %-12s units %3d of %3d  centroid %.4f pitch  %s" $key $count $wanted $offset $verdict]
+    }
+    return $failures
+}
+
+proc symmetry::main {arguments} {
+    lassign $arguments mode path limit expect_text
+    if {$mode ne "centre" || [llength $arguments] != 4} {
+        error "usage: symmetry.tcl centre FILE.ext LIMIT \"TOP:BOTTOM=COUNT ...\""
+    }
+    if {![string is double -strict $limit] || $limit <= 0} {
+        error "limit '$limit' is not a positive number"
+    }
+    set expect [symmetry::parse_expect $expect_text]
+    lassign [symmetry::read_ext $path] unit_nm devices
+    return [symmetry::centre $devices $expect $limit]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "symmetry.tcl"} {
+    if {[catch {symmetry::main $argv} failures]} {
+        puts stderr "symmetry: ERROR: $failures"
+        exit 2
+    }
+    if {[llength $failures]} {
+        foreach failure $failures {puts "symmetry: $failure"}
+        puts "symmetry: FAIL"
+        exit 1
+    }
+    puts "symmetry: PASS"
+    exit 0
+}

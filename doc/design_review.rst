@@ -1,0 +1,101 @@
+Design review
+=============
+
+nap_bioamp and nap_pump are built from this library's primitives to the plan set out in the architecture.
+The design review of the plan found nine cases where the plan, followed as written, would fail a sound design,
+pass a broken one, or overrun its limits. Each fix is now part of the architecture, and no limit was changed.
+The table gives every case in the project's terms, with its severity, the fix, and the test or run that covers it.
+Where that test or run is not built yet, the table names what is planned, so you can see which findings are still open.
+
+.. list-table:: Findings of the design review of the plan
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A probe that breaks only V2P of a fully differential loop reads a loop gain that never reaches unity,
+       so the bench errors on a sound block. With C4 uncrossed, the same probe reads about 180° of margin and passes.
+     - high
+     - Both halves are broken at once at the C4 plates, found by the nets they join. The differential loop gets
+       antiphase injection and the common-mode loops in-phase injection. The polarity row (phase at 1 kHz within
+       30° of 0°) guards the loop's sign.
+     - Planned: tests of ``bench/loop.py`` on a behavioural fully differential band-pass loop in both polarities,
+       where a one-net break must fail, and the ``loop_pm`` and ``polarity`` rows of ``signoff/bioamp.toml`` at
+       every corner. Not built yet.
+   * - 2
+     - Sizing gm1 to the low-pass relation of Zhao et al., "A Low-Noise Integrated Bioamplifier with Active DC
+       Offset Suppression", Section II, leaves out the noise gain (C3 + C4 + Cin1)/C3. The block then lands at
+       about 3.6 kHz at tt, 27 C, under the 5 kHz row.
+     - high
+     - fL = gm1·C3/(2π·CL·AM·(C3 + C4 + Cin1)) is used instead. It asks for gm1/CL of at least 8.7·10^6 /s,
+       and that floor sets the input pair's current.
+     - Planned: ``sizing/bioamp.tcl`` with its test against a nodal AC solution of an ideal-amplifier model,
+       and the ``f_lp`` row at every corner. Not built yet.
+   * - 3
+     - Two diode-connected pfet_g5v0d10v5 of W/L = 1/4 in series put 2.5 to 3.1 fF across the pseudo-resistor.
+       This adds to the 8.5 fF of C1·C4/C2 and pulls the gain to 43.2 to 43.8 dB at every corner,
+       under the 44 dB row.
+     - high
+     - The gain relation is AM = α·C3/(C1·C4/C2 + Cf). The element is sized from measured data to hold Cf at
+       0.5 fF or less.
+     - Planned: nap_pseudores with ``bench/pseudores.sp``, the locked ``pseudores_cf`` row (at most 0.5 fF),
+       and the ``gain`` row at every corner. Not built yet.
+   * - 4
+     - With drawn junction areas the pseudo-resistor reads 900 to 2000 Tohm at 27 C and below, which puts fH at
+       0.007 to 0.016 Hz. A sweep from 0.1 Hz finds no corner and fails a sound design at six corners.
+     - high
+     - The ac and loop benches sweep from 1 uHz, and f_hp reads 1e6 only when the 1 kHz gain is under 20 dB or
+       the gain never falls by 3 dB down to 1 uHz. The step bench runs for a fixed time and gmin stays at 1e-15
+       or less.
+     - In place: ``gmin=1e-15`` in the ``[spice]`` options of every configuration. Planned: the ac bench from
+       1 uHz, tests of its measurement on a 10 mHz band-pass fixture and on a flat attenuator (which must read
+       1e6), and the ``f_hp`` row. Not built yet.
+   * - 5
+     - The kit's junctions carry no noise, so at fs, 70 C the element across 1.6 pF gives 0.6 uVrms in .noise
+       against 53 uVrms for an equal resistor. An Req at the row's floor would add about 14 uVrms that the
+       bench never sees.
+     - medium
+     - The noise bench adds 4kT/(Req·(2πf·C3)²) for each side before it integrates, with Req taken from the fH
+       of its own AC run.
+     - Planned: a test that compares the added term with a second simulation using an ideal resistor of the
+       same value. Not built yet.
+   * - 6
+     - Near 6 to 7 uVrms, a pair at a quarter of its width raises flicker noise but lowers the noise gain.
+       It adds under 1 uVrms, so the noise row still passes.
+     - medium
+     - None that the noise row can catch, because the fault barely moves the noise. The pair is sized on its
+       own merits, and the sizing script prints the fault case's noise beside the design's.
+     - Planned: the fault entry in ``tests/faults/``, run in CI and expected to be missed, with its line in
+       ``signoff/pending``. Not built yet.
+   * - 7
+     - At tt, 27 C and 3.3 V the first clock edge lifts one flying node to about 5.6 V while the other sits near
+       −0.6 V. About 6.2 V then lies across a cross-coupled gate, over the 5.5 V row.
+     - medium
+     - The stress figures are maxima over the whole transient from power-up with every node at zero. The
+       switches and buffers are sized for those first edges.
+     - Planned: the ``gate_stress`` and ``drain_stress`` rows of the pump bench, taken over the whole transient
+       from power-up. Not built yet.
+   * - 8
+     - With the n-well ring deleted, the substrate ring still closes around the input pair. A check that asks
+       only for a closed ring passes the fault.
+     - medium
+     - The innermost ring around the pair must be a closed, contacted n-tap ring on VDD.
+     - Planned: ``check/guardring.tcl`` with a test case where the n-well ring is removed and the substrate ring
+       kept (must fail), and the ring fault entry. Not built yet.
+   * - 9
+     - Each ngspice start spends about 7 s loading the kit's models, and the locked rows and faults need some
+       270 starts. That is about 33 minutes on one core before DRC, LVS, extraction and the transients.
+     - medium
+     - All loop probes of a corner run in one deck and the transients have fixed lengths. ``.ci/run`` is timed
+       on two cores when written and again after the block benches.
+     - The wall time of one whole ``.ci/run`` under ``taskset -c 0,1`` is recorded in the README (section
+       "Continuous integration"). The re-timing after the block benches is not done yet.
+
+Cases from the second review
+----------------------------
+
+Cases found later by reading the plan are entered below in the same way as the table above.

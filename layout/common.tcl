@@ -1,0 +1,182 @@
+# Shared layout helpers
+
+namespace eval nap {
+    # Magic internal grid of the kit (magscale 1 2)
+    variable grid 0.005
+}
+
+# Convert microns to internal units
+proc nap::i {um} {
+    variable grid
+    return [expr {int(round($um / $grid))}]
+}
+
+# Stop the build with a message that names the parameter
+proc nap::fail {cell param message} {
+    error "$cell: parameter '$param': $message"
+}
+
+# Check a parameter dict against the allowed keys
+proc nap::require_keys {cell params allowed} {
+    dict for {key value} $params {
+        if {[lsearch -exact $allowed $key] < 0} {
+            nap::fail $cell $key "unknown parameter (allowed: [join $allowed {, }])"
+        }
+    }
+}
+
+# Check that a value is a number within bounds
+proc nap::require_number {cell param value {min {}} {max {}}} {
+    if {![string is double -strict $value]} {
+        nap::fail $cell $param "'$value' is not a number"
+    }
+    if {$min ne {} && $value < $min} {
+        nap::fail $cell $param "$value is under the minimum $min"
+    }
+    if {$max ne {} && $value > $max} {
+        nap::fail $cell $param "$value is over the maximum $max"
+    }
+}
+
+# Check that a value is an integer within bounds
+proc nap::require_count {cell param value {min 0}} {
+    if {![string is integer -strict $value]} {
+        nap::fail $cell $param "'$value' is not a whole number"
+    }
+    if {$value < $min} {
+        nap::fail $cell $param "$value is under the minimum $min"
+    }
+}
+
+# Check that a length lies on the 10 nm grid, so that its half is on the layout grid
+proc nap::require_grid {cell param value} {
+    set steps [expr {$value / 0.01}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        nap::fail $cell $param "$value um is not a multiple of 0.01 um"
+    }
+}
+
+# Paint a rectangle given in internal units
+proc nap::paint {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values $x1 $y1 $x2 $y2
+
+    # Magic's paint fails silently when called from inside a namespace
+    if {[catch {uplevel #0 [list paint $layer]} message]} {
+        error "paint $layer $x1 $y1 $x2 $y2 failed: $message"
+    }
+}
+
+# Paint a via with pads on both metals, or any other layer as it is
+#   The pads give the kit's end-of-line enclosures wherever a wire ends at a via
+proc nap::paint_via {layer x1 y1 x2 y2} {
+    set pads {
+        via1 {metal1 metal2 20}
+        via2 {metal2 metal3 20}
+        via3 {metal3 metal4 20}
+        via4 {metal4 metal5 40}
+    }
+    if {[dict exists $pads $layer]} {
+        lassign [dict get $pads $layer] lower upper grow
+        foreach metal [list $lower $upper] {
+            nap::paint $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
+                [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+        }
+    }
+    nap::paint $layer $x1 $y1 $x2 $y2
+}
+
+# Label a port on metal, in internal units
+proc nap::port {name layer x1 y1 x2 y2 index} {
+    box values $x1 $y1 $x2 $y2
+    uplevel #0 [list label $name c $layer]
+    uplevel #0 [list port make $index]
+}
+
+# Start a new top cell, clearing any earlier one of that name
+proc nap::new_cell {name} {
+    snap internal
+    if {[cellname list exists $name] ne "0"} {
+        cellname delete $name
+    }
+    cellname create $name
+
+    # A selection left from another cell keeps that cell in edit
+    select clear
+    load $name
+    box values 0 0 0 0
+}
+
+# Make a kit device cell with the kit's generator and return its name
+proc nap::kit_device {device params} {
+    set defaults [sky130::${device}_defaults]
+    set merged [dict merge $defaults $params]
+    return [magic::gencell_makecell sky130::$device {*}$merged]
+}
+
+# Place a cell with its origin at (x, y), in internal units
+proc nap::place {cell x y {orient 0}} {
+    box values $x $y $x $y
+    if {$orient eq "0"} {
+        getcell $cell child 0 0 parent $x $y
+    } else {
+        getcell $cell $orient child 0 0 parent $x $y
+    }
+}
+
+# Draw a closed tap ring of the given outer box, width in internal units
+#   kind p: p+ tap in the substrate, kind n: n+ tap in an n-well
+#   mv 1 uses the thick-oxide tap types
+proc nap::tap_ring {kind x1 y1 x2 y2 width {mv 0}} {
+    set pre [expr {$mv ? "mv" : ""}]
+    set diff "${pre}${kind}sd"
+    set cont "${pre}${kind}sc"
+    set cw [nap::i 0.17]
+    set inset [expr {($width - $cw) / 2}]
+
+    # Diffusion and the well around it
+    if {$kind eq "n"} {
+        set grow [nap::i [expr {$mv ? 0.33 : 0.18}]]
+        foreach {a b c d} [nap::ring_rects [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
+                [expr {$x2 + $grow}] [expr {$y2 + $grow}] [expr {$width + 2 * $grow}]] {
+            nap::paint nwell $a $b $c $d
+        }
+    }
+    foreach {a b c d} [nap::ring_rects $x1 $y1 $x2 $y2 $width] {
+        nap::paint $diff $a $b $c $d
+    }
+
+    # Contacts to local interconnect, then local interconnect to metal 1
+    foreach {a b c d} [nap::ring_rects [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}] $cw] {
+        nap::paint $cont $a $b $c $d
+    }
+    foreach {a b c d} [nap::ring_rects $x1 $y1 $x2 $y2 $width] {
+        nap::paint locali $a $b $c $d
+    }
+    foreach {a b c d} [nap::ring_rects [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}] $cw] {
+        nap::paint mcon $a $b $c $d
+    }
+    foreach {a b c d} [nap::ring_rects $x1 $y1 $x2 $y2 $width] {
+        nap::paint metal1 $a $b $c $d
+    }
+}
+
+# Four rectangles forming a closed ring of the given outer box and width
+proc nap::ring_rects {x1 y1 x2 y2 width} {
+    return [list \
+        $x1 $y1 $x2 [expr {$y1 + $width}] \
+        $x1 [expr {$y2 - $width}] $x2 $y2 \
+        $x1 $y1 [expr {$x1 + $width}] $y2 \
+        [expr {$x2 - $width}] $y1 $x2 $y2]
+}
+
+# Build one cell from its generator and write it as GDS
+proc nap::write_gds {cell generator params path} {
+    $generator $cell $params
+    load $cell
+    select top cell
+    gds write $path
+}

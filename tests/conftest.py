@@ -1,0 +1,48 @@
+# Shared helpers for the project's tests
+
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def magicrc():
+    pdk_root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK", "sky130A")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set, so Magic can't load the kit")
+    path = pathlib.Path(pdk_root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    if not path.is_file():
+        pytest.fail(f"no Magic set-up at {path}")
+    return path
+
+
+def run_magic(script, cwd, env=None, timeout=300):
+    """Run a Tcl script in Magic in batch, from its own folder."""
+    full_env = dict(os.environ)
+    full_env.update(env or {})
+    return subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
+        cwd=cwd, env=full_env, stdin=subprocess.DEVNULL,
+        capture_output=True, text=True, timeout=timeout)
+
+
+def run_ngspice(deck, cwd, timeout=120):
+    """Run one deck in ngspice batch mode on one thread."""
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    return subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True,
+                          text=True, timeout=timeout)
+
+
+def figures(text):
+    """Every 'name = number' line that ngspice printed."""
+    values = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        values[match.group(1)] = float(match.group(2))
+    return values

@@ -1,0 +1,69 @@
+# Caps bench on ideal arrays
+
+import pytest
+
+from conftest import CASES, ROOT, figures, run_ngspice
+
+BENCH = ROOT / "bench" / "caps.sp"
+
+
+def run_bench(case, tmp_path):
+    """Run the bench with an ideal array in place of the extracted one."""
+    lines = BENCH.read_text().splitlines()
+    deck = [lines[0], ".param vdd=3.3", f".include {CASES / case}"] + lines[1:]
+    path = tmp_path / "caps.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = run_ngspice(path, tmp_path)
+    print(result.stdout[-2000:])
+    return result, figures(result.stdout)
+
+
+# Hand calculation: |(C3/C4)/16 - 1| and |(C2/C1)/12.5 - 1| from the case's values
+HAND = {
+    "caps_p_inside.spice": {
+        "c3p_ff": 1630.4, "c4p_ff": 100.0, "c3n_ff": 1616.0, "c4n_ff": 100.0,
+        "c2p_ff": 1225.625, "c1p_ff": 100.0, "c2n_ff": 1256.25, "c1n_ff": 100.0,
+        "c3_c4_err_p_pct": 1.9, "c3_c4_err_n_pct": 1.0,
+        "c2_c1_err_p_pct": 1.95, "c2_c1_err_n_pct": 0.5,
+        "c3_c4_err_pct": 1.9, "c2_c1_err_pct": 1.95,
+    },
+    "caps_n_past.spice": {
+        "c3p_ff": 1584.0, "c4p_ff": 100.0, "c3n_ff": 1633.6, "c4n_ff": 100.0,
+        "c2p_ff": 1255.0, "c1p_ff": 100.0, "c2n_ff": 1223.75, "c1n_ff": 100.0,
+        "c3_c4_err_p_pct": 1.0, "c3_c4_err_n_pct": 2.1,
+        "c2_c1_err_p_pct": 0.4, "c2_c1_err_n_pct": 2.1,
+        "c3_c4_err_pct": 2.1, "c2_c1_err_pct": 2.1,
+    },
+}
+
+
+@pytest.mark.parametrize("case", sorted(HAND))
+def test_against_hand_calculation(case, tmp_path):
+    print(f"caps bench on {case}")
+    result, values = run_bench(case, tmp_path)
+    assert result.returncode == 0
+    for name, expected in HAND[case].items():
+        assert name in values, f"{name} not printed"
+        assert values[name] == pytest.approx(expected, rel=1e-4, abs=1e-6), name
+
+
+def test_inside_and_past_the_limit(tmp_path):
+    (tmp_path / "inside").mkdir()
+    (tmp_path / "past").mkdir()
+    inside = run_bench("caps_p_inside.spice", tmp_path / "inside")[1]
+    past = run_bench("caps_n_past.spice", tmp_path / "past")[1]
+    for name in ("c3_c4_err_pct", "c2_c1_err_pct"):
+        assert inside[name] < 2.0 < past[name]
+
+
+def test_missing_capacitor_reads_as_failure(tmp_path):
+    result, values = run_bench("caps_no_c4p.spice", tmp_path)
+    assert values["c3_c4_err_pct"] >= 1e6
+
+
+def test_missing_array_gives_no_figure(tmp_path):
+    result, values = run_bench("caps_wrong_cell.spice", tmp_path)
+    output = result.stdout + result.stderr
+    assert "c3_c4_err_pct" not in values
+    assert "c2_c1_err_pct" not in values
+    assert "error" in output.lower()

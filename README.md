@@ -1,0 +1,62 @@
+# naplayout-primitives
+
+A library of matched layout primitives for 3.3 V analog design on the SkyWater SKY130 process, written as Magic Tcl generators, and the blocks built from them. The first block is nap_bioamp, a fully differential neural-recording front end with active DC-offset suppression after Zhao et al., "A Low-Noise Integrated Bioamplifier with Active DC Offset Suppression". A charge pump, nap_pump, follows.
+
+Every cell is drawn by a Tcl procedure from a parameter dict, in the style of the PDK's device generators. It places PDK devices through the PDK's own generators and labels its ports on metal. A wrong parameter stops the build with a message that names it, and no GDS is written.
+
+## Cells
+
+| Cell | Generator | Schematic | State |
+|---|---|---|---|
+| nap_caparray | layout/caparray.tcl | netlist/nap_caparray.spice | signed off for drc, lvs, pex and both ratio rows at every corner |
+| nap_pair, nap_ringn, nap_ringp | layout/pair.tcl, layout/guardring.tcl | | not built yet |
+| nap_mirror, nap_pseudores | layout/mirror.tcl, layout/pseudores.tcl | | not built yet |
+| nap_bioamp, nap_pump | | | not built yet |
+
+What is not built or not met yet is listed in signoff/pending, one row each with its reason. The list is printed at the end of every sign-off run.
+
+### nap_caparray
+
+The array holds the front end's eight capacitors in 50 fF MIM units (cap_mim_m3_1, 4.85 um square, which the PDK's model reads as 50 fF). Each side has C1 = 2, C2 = 25, C3 = 32 and C4 = 2 units. The top plates (metal 4) are on the summing nets and the bottom plates (metal 3) on the driven nets.
+
+| Port | Layer | Connects |
+|---|---|---|
+| XP, XN | metal 5, north | top plates of C3 and C4 (A1 summing nodes) |
+| YP, YN | metal 5, north | top plates of C1 and C2 (A2 summing nodes) |
+| INP, INN | metal 2, south | bottom plates of C3 |
+| OUTP, OUTN | metal 2, south | bottom plates of C1 |
+| V2P, V2N | metal 2, south | bottom plates of C2 on the same side, and of C4 on the other side |
+| VSS | metal 3 | dummy units and the substrate ring |
+
+The units sit in four bands of two rows, with the summing bus of each band between its rows. Each band is split at the vertical centre line into a P half and an N half that are mirror images, and the upper two bands are the point images of the lower two. Every capacitor's centroid therefore lies at the array centre, except for one unpaired unit of C2, which moves its centroid 0.031 pitch. A ring of dummy units tied to VSS surrounds the array, and a substrate tap ring surrounds everything.
+
+The parameters are `w` and `l` (unit plate in um, 2 to 30, on a 0.01 um grid) and the unit counts `C1` to `C4` per side. A count whose centroid would lie more than 0.1 pitch from the centre stops the build.
+
+## Tools
+
+The project needs Magic, netgen, KLayout and ngspice with the sky130A PDK under `$PDK_ROOT`, tclsh, GNU make and Python 3 with venv. `make` installs numpy, scipy and pytest from requirements.txt into build/venv.
+
+The project's sign-off is the machine's `signoff` command. It runs DRC, LVS, extraction and every row of the specification on the extracted netlists. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Use
+
+Two commands do all the set-up on a fresh machine.
+
+    make signoff    # builds every layout and netlist from source, runs every sign-off configuration, prints signoff/pending
+    make test       # the project's own tests
+
+`make` alone builds every GDS under build/gds/ from layout/*.tcl, with Magic in batch and the PDK's magicrc. Each cell builds in its own folder under build/run/, so `make -j` is safe. `make check` runs the layout checks on the built cells.
+
+The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limits.toml and signoff/pump.limits.toml are equal copies of the locked files, and each is included by the configuration of its name. Every configuration sets gmin to 1e-15 in its `[spice]` options, because ngspice's default of 1e-12 S caps a pseudo-resistor at about 1.5 Tohm.
+
+## Layout checks
+
+check/symmetry.tcl reads a flat Magic extraction of the built cell (check/extract.tcl) and groups the devices by their first two terminal nets. For the array, each group must have its specified unit count, and its centroid must lie within 0.1 pitch of the centre of all units. The pitch is the most frequent step between unit positions in the extracted layout. The check exits 0 on a pass, 1 on a failure and 2 when its input can't be read.
+
+## Continuous integration
+
+.ci/run installs any missing system package, then runs `make`, `make test` and `make signoff`, and fails on any SIGNOFF FAIL or ERROR. It passes with an empty HOME.
+
+| Measured | Command | Wall time |
+|---|---|---|
+| whole run on two cores, nap_caparray only | `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | see below |
