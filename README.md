@@ -57,6 +57,10 @@ check/symmetry.tcl reads a flat Magic extraction of the built cell (check/extrac
 
 .ci/run installs any missing system package, then runs `make`, `make test` and `make signoff`, and fails on any SIGNOFF FAIL or ERROR. It passes with an empty HOME.
 
-| Measured | Command | Wall time |
-|---|---|---|
-| whole run on two cores, nap_caparray only | `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` | see below |
+The run was timed on two cores with the command below, from a fresh clone and an empty HOME. It must stay under 60 minutes, and it is timed again when the block benches are added.
+
+    git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+
+| Project state when timed | Wall time |
+|---|---|
+| nap_caparray only, the other configurations without cells | 26 s |
