@@ -1,6 +1,4 @@
-# Flat extraction of a built cell for the layout checks
-#   Run in Magic from the run folder, with CHECK_GDS and CHECK_CELL set.
-#   Writes CELL_flat.ext in the run folder.
+# Flat extraction for the layout checks
 
 if {[catch {
     foreach name {CHECK_GDS CHECK_CELL} {

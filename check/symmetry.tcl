@@ -1,12 +1,5 @@
 #!/usr/bin/env tclsh
 # Layout symmetry check
-#
-#   tclsh check/symmetry.tcl centre FILE.ext LIMIT "TOP:BOTTOM=COUNT ..."
-#     Each group of devices with the same first two terminal nets must have the
-#     given count, and its centroid must lie within LIMIT pitches of the centre
-#     of all devices. Devices with every terminal on one net are dummies.
-#
-#   Exit 0 on a pass, 1 on a failure, 2 when the input can't be read.
 
 namespace eval symmetry {}
 
@@ -94,7 +87,7 @@ proc symmetry::parse_expect {text} {
 }
 
 # Centroid of each group against the array centre
-#   Returns a list of failures and prints one line for each group
+#   Devices with every terminal on one net are dummies. Returns the failures.
 proc symmetry::centre {devices expect limit} {
     set xs {}
     set ys {}
@@ -164,6 +157,7 @@ proc symmetry::main {arguments} {
     return [symmetry::centre $devices $expect $limit]
 }
 
+# Exit 0 on a pass, 1 on a failure, 2 when the input can't be read
 if {[info exists argv0] && [file tail $argv0] eq "symmetry.tcl"} {
     if {[catch {symmetry::main $argv} failures]} {
         puts stderr "symmetry: ERROR: $failures"
