@@ -21,7 +21,7 @@ CONFIGS = primitives bioamp pump
 # Expected units of the array, from the front end's capacitor table
 CAPARRAY_GROUPS = XP:INP=32 XN:INN=32 XP:V2N=2 XN:V2P=2 YP:V2P=25 YN:V2N=25 YP:OUTP=2 YN:OUTN=2
 
-.PHONY: all test check signoff pdk venv clean
+.PHONY: all test check signoff sizing pdk venv clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -66,6 +66,20 @@ check: build/gds/nap_caparray.gds | pdk
 	    $(MAGIC) ../../../../check/extract.tcl < /dev/null > magic.log 2>&1 \
 	    || { grep -v RLIMIT magic.log | tail -n 20; exit 1; }
 	@tclsh check/symmetry.tcl centre build/run/check/caparray/nap_caparray_flat.ext 0.1 "$(CAPARRAY_GROUPS)"
+
+# Sizing of the front end from single-device runs at the slow corner
+build/run/sizing/device.txt: sizing/device.sp | pdk
+	@echo "sizing: single-device runs"
+	@rm -rf build/run/sizing && mkdir -p build/run/sizing
+	@ln -s $(PDK_ROOT)/$(PDK)/libs.tech/combined build/run/sizing/combined
+	@cp sizing/device.sp build/run/sizing/
+	@cd build/run/sizing && OMP_NUM_THREADS=1 ngspice -b device.sp > device.log 2>&1 \
+	    || { tail -n 20 device.log; exit 1; }
+	@if grep -qi 'error' build/run/sizing/device.log; then grep -i error build/run/sizing/device.log | head; exit 1; fi
+	@grep -E '^(hot|cold) ' build/run/sizing/device.log > $@
+
+sizing: build/run/sizing/device.txt
+	@tclsh sizing/bioamp.tcl $< doc/sizing.rst
 
 test: all check $(VENV)/done
 	@$(PYTHON) -m pytest -q tests

@@ -33,8 +33,10 @@ Where that test or run is not built yet, the table names what is planned, so you
      - high
      - fL = gm1·C3/(2π·CL·AM·(C3 + C4 + Cin1)) is used instead. It asks for gm1/CL of at least 8.7·10^6 /s,
        and that floor sets the input pair's current.
-     - Planned: ``sizing/bioamp.tcl`` with its test against a nodal AC solution of an ideal-amplifier model,
-       and the ``f_lp`` row at every corner. Not built yet.
+     - ``sizing/bioamp.tcl`` prints both relations. ``tests/test_sizing.py`` compares the corrected relation
+       with a nodal AC solution of an ideal-amplifier model of the block (gm1 = 10 uS, CL = 1.15 pF,
+       Cin1 = 0.5 pF): 5033 Hz against 5226 Hz, where the paper's relation gives 6920 Hz and fails the test.
+       The ``f_lp`` row at every corner is not built yet.
    * - 3
      - Two diode-connected pfet_g5v0d10v5 of W/L = 1/4 in series put 2.5 to 3.1 fF across the pseudo-resistor.
        This adds to the 8.5 fF of C1·C4/C2 and pulls the gain to 43.2 to 43.8 dB at every corner,
@@ -69,8 +71,9 @@ Where that test or run is not built yet, the table names what is planned, so you
      - medium
      - None that the noise row can catch, because the fault barely moves the noise. The pair is sized on its
        own merits, and the sizing script prints the fault case's noise beside the design's.
-     - Planned: the fault entry in ``tests/faults/``, run in CI and expected to be missed, with its line in
-       ``signoff/pending``. Not built yet.
+     - ``make sizing`` prints the fault case beside the design at ss, 70 C: 6.71 uVrms against 6.45 uVrms
+       without the Req term (``doc/sizing.rst``). The fault entry in ``tests/faults/``, run in CI and
+       expected to be missed with its line in ``signoff/pending``, is not built yet.
    * - 7
      - At tt, 27 C and 3.3 V the first clock edge lifts one flying node to about 5.6 V while the other sits near
        −0.6 V. About 6.2 V then lies across a cross-coupled gate, over the 5.5 V row.

@@ -1,0 +1,655 @@
+#!/usr/bin/env tclsh
+# Front-end sizing
+
+source [file join [file dirname [info script]] nef.tcl]
+
+namespace eval sizing {
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+    variable pi [expr {acos(-1)}]
+
+    # Capacitors, per side
+    variable c1 100e-15
+    variable c2 1.25e-12
+    variable c3 1.6e-12
+    variable c4 100e-15
+
+    # Rows the sizing works to
+    variable gain_min_db 44.0
+    variable f_hp_max 100.0
+    variable f_hp_stretch 20.0
+    variable f_lp_min 5000.0
+    variable supply_max 4e-6
+    variable noise_max 10e-6
+    variable band {10.0 10000.0}
+
+    # Design choices
+    variable cf_design 0.5e-15
+    variable load 1e-12
+    variable a1_output 0.05e-12
+    variable gm_margin 1.1
+    variable offset_max 1e-3
+    variable offset_design 0.85e-3
+    variable fold_fraction 0.1
+    variable degeneration 0.5
+    variable a2_fraction 0.2
+    variable bias_branches 3
+    variable ibias 100e-9
+    variable slope 1.3
+    variable a2_load 1e-12
+    variable fold_cap 30e-15
+    variable worst_hot 343.15
+    variable worst_cold 273.15
+    variable worst_supply 3.0
+
+    # Threshold mismatch of one pfet_g5v0d10v5, V um (sw_mm_vth0 of the kit)
+    variable avt 0.012
+}
+
+# Input checks
+proc sizing::positive {name value} {
+    if {![string is double -strict $value]} {
+        error "$name '$value' is not a number"
+    }
+    if {$value <= 0} {
+        error "$name must be positive, not $value"
+    }
+    return $value
+}
+
+proc sizing::not_negative {name value} {
+    if {![string is double -strict $value]} {
+        error "$name '$value' is not a number"
+    }
+    if {$value < 0} {
+        error "$name must not be negative, not $value"
+    }
+    return $value
+}
+
+proc sizing::capacitors {args} {
+    foreach {name value} $args {
+        sizing::positive $name $value
+    }
+}
+
+proc sizing::db {ratio} {
+    return [expr {20.0 * log10([sizing::positive ratio $ratio])}]
+}
+
+# Ideal midband gain C2 C3 / (C1 C4), Zhao et al. equation (1)
+proc sizing::gain_ideal {c1 c2 c3 c4} {
+    sizing::capacitors C1 $c1 C2 $c2 C3 $c3 C4 $c4
+    return [expr {$c2 * $c3 / ($c1 * $c4)}]
+}
+
+# Midband gain with Cf across Req: alpha C3 / (C1 C4 / C2 + Cf)
+proc sizing::gain {alpha c1 c2 c3 c4 cf} {
+    sizing::capacitors C1 $c1 C2 $c2 C3 $c3 C4 $c4
+    sizing::not_negative Cf $cf
+    sizing::alpha_range $alpha
+    return [expr {$alpha * $c3 / ($c1 * $c4 / $c2 + $cf)}]
+}
+
+proc sizing::alpha_range {alpha} {
+    sizing::positive alpha $alpha
+    if {$alpha > 1.0} {
+        error "alpha must not exceed 1, not $alpha"
+    }
+}
+
+# Gain factor of a finite A1 gain, Zhao et al. equation (5)
+proc sizing::alpha {av1 c1 c2 c3 c4 cin1} {
+    sizing::capacitors C1 $c1 C2 $c2 C3 $c3 C4 $c4
+    sizing::positive Av1 $av1
+    sizing::not_negative Cin1 $cin1
+    return [expr {1.0 / (1.0 + ($c3 + $c4 + $cin1) * $c2 / ($av1 * $c1 * $c4))}]
+}
+
+# A1 gain that gives alpha, Zhao et al. equation (6)
+proc sizing::av1_floor {alpha c1 c2 c3 c4 cin1} {
+    sizing::capacitors C1 $c1 C2 $c2 C3 $c3 C4 $c4
+    sizing::not_negative Cin1 $cin1
+    sizing::positive alpha $alpha
+    if {$alpha >= 1.0} {
+        error "alpha must be under 1, not $alpha"
+    }
+    return [expr {($c3 + $c4 + $cin1) * $c2 / ($c1 * $c4) / (1.0 / $alpha - 1.0)}]
+}
+
+# High-pass corner, Zhao et al. equation (2) with Cf added
+proc sizing::f_hp {req c1 c2 c4 cf} {
+    variable pi
+    sizing::capacitors C1 $c1 C2 $c2 C4 $c4
+    sizing::positive Req $req
+    sizing::not_negative Cf $cf
+    return [expr {1.0 / (2.0 * $pi * $req * ($c1 * $c4 / $c2 + $cf))}]
+}
+
+# Req for a given high-pass corner
+proc sizing::req_floor {f_hp c1 c2 c4 cf} {
+    variable pi
+    sizing::positive f_hp $f_hp
+    sizing::not_negative Cf $cf
+    return [expr {1.0 / (2.0 * $pi * $f_hp * ($c1 * $c4 / $c2 + $cf))}]
+}
+
+# Low-pass corner, Zhao et al. equation (8)
+proc sizing::f_lp_paper {gm cl am} {
+    variable pi
+    sizing::positive gm $gm
+    sizing::positive CL $cl
+    sizing::positive AM $am
+    return [expr {$gm / (2.0 * $pi * $cl * $am)}]
+}
+
+# Low-pass corner with the noise gain (C3 + C4 + Cin1) / C3
+proc sizing::f_lp {gm cl am c3 c4 cin1} {
+    sizing::capacitors C3 $c3 C4 $c4
+    sizing::not_negative Cin1 $cin1
+    return [expr {[sizing::f_lp_paper $gm $cl $am] * $c3 / ($c3 + $c4 + $cin1)}]
+}
+
+# gm1 that gives a low-pass corner
+proc sizing::gm_floor {f_lp cl am c3 c4 cin1} {
+    variable pi
+    sizing::positive f_lp $f_lp
+    sizing::positive CL $cl
+    sizing::positive AM $am
+    sizing::capacitors C3 $c3 C4 $c4
+    sizing::not_negative Cin1 $cin1
+    return [expr {2.0 * $pi * $f_lp * $cl * $am * ($c3 + $c4 + $cin1) / $c3}]
+}
+
+# Noise gains of A1 and A2 to the input, Zhao et al. equation (9)
+proc sizing::noise_gain1 {c3 c4 cin1} {
+    sizing::capacitors C3 $c3 C4 $c4
+    sizing::not_negative Cin1 $cin1
+    return [expr {($c3 + $c4 + $cin1) / $c3}]
+}
+
+proc sizing::noise_gain2 {c1 c2 c3 c4 cin2} {
+    sizing::capacitors C1 $c1 C2 $c2 C3 $c3 C4 $c4
+    sizing::not_negative Cin2 $cin2
+    return [expr {($c1 + $c2 + $cin2) * $c4 / ($c2 * $c3)}]
+}
+
+# Req noise at the input from f1 to f2, both sides: 2 * 4kT / (Req (2 pi f C3)^2)
+proc sizing::req_noise {req c3 temp_k f1 f2} {
+    variable boltzmann
+    variable pi
+    sizing::positive Req $req
+    sizing::capacitors C3 $c3
+    sizing::positive temperature $temp_k
+    if {$f1 <= 0 || $f2 <= $f1} {
+        error "the band $f1 to $f2 Hz is empty"
+    }
+    set density [expr {4.0 * $boltzmann * $temp_k / ($req * pow(2.0 * $pi * $c3, 2))}]
+    return [expr {sqrt(2.0 * $density * (1.0 / $f1 - 1.0 / $f2))}]
+}
+
+# Offset sigma of a pair from the kit's threshold mismatch
+proc sizing::offset_sigma {w l} {
+    variable avt
+    sizing::positive W $w
+    sizing::positive L $l
+    return [expr {sqrt(2.0) * $avt / sqrt($w * $l)}]
+}
+
+# Entry with the least value under a key, keeping the first of equals
+proc sizing::least {items key} {
+    if {[llength $items] == 0} {
+        error "nothing to choose from"
+    }
+    set best [lindex $items 0]
+    foreach item [lrange $items 1 end] {
+        if {[dict get $item $key] < [dict get $best $key]} {
+            set best $item
+        }
+    }
+    return $best
+}
+
+# Entry with the greatest value under a key, keeping the first of equals
+proc sizing::greatest {items key} {
+    if {[llength $items] == 0} {
+        error "nothing to choose from"
+    }
+    set best [lindex $items 0]
+    foreach item [lrange $items 1 end] {
+        if {[dict get $item $key] > [dict get $best $key]} {
+            set best $item
+        }
+    }
+    return $best
+}
+
+# Read the device table that make sizing writes from sizing/device.sp
+#   Returns a dict W,L -> {hot {rows} cold {rows}}, each row a list of numbers
+proc sizing::read_devices {path} {
+    if {![file readable $path]} {
+        error "no device table at $path (run make sizing)"
+    }
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set devices [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        set kind [lindex $fields 0]
+        set widths {hot 10 cold 5}
+        if {![dict exists $widths $kind] || [llength $fields] != [dict get $widths $kind]} {
+            error "$path:$number: unreadable line: $line"
+        }
+        set values {}
+        foreach field [lrange $fields 1 end] {
+            set value [sizing::spice_number $field]
+            if {$value eq ""} {
+                error "$path:$number: '$field' is not a number"
+            }
+            lappend values $value
+        }
+        set key [format "%g,%g" [lindex $values 0] [lindex $values 1]]
+        dict lappend devices $key [concat $kind [lrange $values 2 end]]
+    }
+    if {[dict size $devices] == 0} {
+        error "$path holds no devices"
+    }
+    return $devices
+}
+
+# Number with an optional SPICE scale suffix
+proc sizing::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp {^([-+0-9.eE]+)([fpnumk])$} $text -> mantissa suffix] && [string is double -strict $mantissa]} {
+        return [expr {$mantissa * [dict get $scales $suffix]}]
+    }
+    return ""
+}
+
+# Linear interpolation of column in rows sorted by column at
+proc sizing::interpolate {rows at column value} {
+    set rows [lsort -real -index $at $rows]
+    set first [lindex $rows 0]
+    set last [lindex $rows end]
+    if {$value < [lindex $first $at] || $value > [lindex $last $at]} {
+        return ""
+    }
+    foreach low [lrange $rows 0 end-1] high [lrange $rows 1 end] {
+        set x1 [lindex $low $at]
+        set x2 [lindex $high $at]
+        if {$value >= $x1 && $value <= $x2} {
+            set fraction [expr {$x2 == $x1 ? 0.0 : ($value - $x1) / ($x2 - $x1)}]
+            return [expr {[lindex $low $column] + $fraction * ([lindex $high $column] - [lindex $low $column])}]
+        }
+    }
+    return [lindex $last $column]
+}
+
+# One candidate input pair at the hot slow corner
+#   Hot rows: hot id vg gm cgg vn10 vn1k vn_total; cold rows: cold id vg
+proc sizing::candidate {w l rows {id {}}} {
+    variable c1
+    variable c2
+    variable c3
+    variable c4
+    variable cf_design
+    variable load
+    variable a1_output
+    variable gm_margin
+    variable f_lp_min
+    variable worst_supply
+
+    set hot {}
+    set cold {}
+    foreach row $rows {
+        if {[lindex $row 0] eq "hot"} {
+            lappend hot [lrange $row 1 end]
+        } else {
+            lappend cold [lrange $row 1 end]
+        }
+    }
+    if {[llength $hot] < 2 || [llength $cold] < 2} {
+        error "device $w/$l has too few rows in the table"
+    }
+    set am [sizing::gain_ideal $c1 $c2 $c3 $c4]
+    set cl [expr {$load + $c1 + $a1_output}]
+
+    # Current at which gm meets the floor with its own gate capacitance
+    if {$id eq ""} {
+        set cin [lindex [lindex [lsort -real -index 0 $hot] 0] 3]
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set gm_target [expr {$gm_margin * [sizing::gm_floor $f_lp_min $cl $am $c3 $c4 $cin]}]
+            set id [sizing::interpolate $hot 2 0 $gm_target]
+            if {$id eq ""} {
+                return [dict create w $w l $l feasible 0 gm_target $gm_target]
+            }
+            set cin [sizing::interpolate $hot 0 3 $id]
+        }
+    }
+    set gm [sizing::interpolate $hot 0 2 $id]
+    set cin [sizing::interpolate $hot 0 3 $id]
+    if {$gm eq "" || $cin eq ""} {
+        return [dict create w $w l $l feasible 0 gm_target 0]
+    }
+    set vsg_cold [expr {$worst_supply - [sizing::interpolate $cold 0 1 $id]}]
+    set device_noise [sizing::interpolate $hot 0 6 $id]
+    set f_lp [sizing::f_lp $gm $cl $am $c3 $c4 $cin]
+    return [dict create w $w l $l feasible 1 id $id gm $gm cin $cin cl $cl f_lp $f_lp \
+        vn10 [sizing::interpolate $hot 0 4 $id] vn1k [sizing::interpolate $hot 0 5 $id] \
+        device_noise $device_noise vsg_cold $vsg_cold offset [sizing::offset_sigma $w $l]]
+}
+
+# Input noise of the front end, without Req, at the hot corner
+#   A1: both input devices, the degenerated sinks and the folded loads
+#   A2: the same noise scaled by its lower current, through its noise gain
+proc sizing::front_noise {pair} {
+    variable boltzmann
+    variable charge
+    variable c1
+    variable c2
+    variable c3
+    variable c4
+    variable band
+    variable fold_fraction
+    variable degeneration
+    variable a2_fraction
+    variable worst_hot
+    lassign $band f1 f2
+    set id [dict get $pair id]
+    set gm [dict get $pair gm]
+    set fold [expr {$fold_fraction * $id}]
+    set sink_r [expr {$degeneration / ($id + $fold)}]
+    set sinks [expr {2.0 * 4.0 * $boltzmann * $worst_hot / $sink_r / ($gm * $gm) * ($f2 - $f1)}]
+    set loads [expr {2.0 * 2.0 * $charge * $fold / ($gm * $gm) * ($f2 - $f1)}]
+    set a1 [expr {2.0 * pow([dict get $pair device_noise], 2) + $sinks + $loads}]
+    set a2 [expr {$a1 / $a2_fraction}]
+    set gain1 [sizing::noise_gain1 $c3 $c4 [dict get $pair cin]]
+    set gain2 [sizing::noise_gain2 $c1 $c2 $c3 $c4 [dict get $pair cin]]
+    return [dict create a1 [expr {sqrt($a1)}] a2 [expr {sqrt($a2)}] gain1 $gain1 gain2 $gain2 \
+        total [expr {sqrt($gain1 * $gain1 * $a1 + $gain2 * $gain2 * $a2)}]]
+}
+
+# Format helpers
+proc sizing::row {label value {note ""}} {
+    return [list $label $value $note]
+}
+
+proc sizing::report {devices} {
+    variable c1
+    variable c2
+    variable c3
+    variable c4
+    variable cf_design
+    variable gain_min_db
+    variable f_hp_max
+    variable f_hp_stretch
+    variable f_lp_min
+    variable offset_max
+    variable offset_design
+    variable fold_fraction
+    variable degeneration
+    variable a2_fraction
+    variable bias_branches
+    variable ibias
+    variable supply_max
+    variable noise_max
+    variable worst_hot
+    variable worst_cold
+    variable worst_supply
+    variable slope
+    variable boltzmann
+    variable charge
+    variable a2_load
+    variable fold_cap
+    variable pi
+    variable band
+
+    set rows {}
+    set am [sizing::gain_ideal $c1 $c2 $c3 $c4]
+
+    # Gain
+    lappend rows [sizing::row "Midband gain, ideal (Zhao et al. equation (1))" [format "%.1f (%.2f dB)" $am [sizing::db $am]]]
+    set gain_cf [sizing::gain 1.0 $c1 $c2 $c3 $c4 $cf_design]
+    lappend rows [sizing::row "Midband gain with Cf = 0.5 fF (architecture)" [format "%.1f (%.2f dB)" $gain_cf [sizing::db $gain_cf]]]
+    set cf_max [expr {$c3 / pow(10.0, $gain_min_db / 20.0) - $c1 * $c4 / $c2}]
+    lappend rows [sizing::row "Cf that leaves 44 dB at alpha = 1" [format "%.2f fF" [expr {$cf_max * 1e15}]]]
+    set av1_0 [sizing::av1_floor 0.95 $c1 $c2 $c3 $c4 0]
+    lappend rows [sizing::row "A1 gain for alpha = 0.95, Cin1 = 0 (equation (6))" [format "%.0f (%.2f dB)" $av1_0 [sizing::db $av1_0]]]
+    set av1_3 [sizing::av1_floor 0.95 $c1 $c2 $c3 $c4 0.3e-12]
+    lappend rows [sizing::row "A1 gain for alpha = 0.95, Cin1 = 0.3 pF" [format "%.0f (%.2f dB)" $av1_3 [sizing::db $av1_3]]]
+
+    # Input pair candidates at the hot slow corner
+    set candidates {}
+    dict for {key device_rows} $devices {
+        lassign [split $key ,] w l
+        set pair [sizing::candidate $w $l $device_rows]
+        if {[dict get $pair feasible]} {
+            dict set pair noise [dict get [sizing::front_noise $pair] total]
+        }
+        lappend candidates $pair
+    }
+    set eligible {}
+    foreach pair $candidates {
+        # Margin under the 1 mV row for an estimate from 30 samples
+        if {[dict get $pair feasible] && [dict get $pair offset] <= $offset_design} {
+            lappend eligible $pair
+        }
+    }
+    if {[llength $eligible] == 0} {
+        error "no candidate meets the gm floor and the offset limit"
+    }
+    set pair [sizing::least $eligible noise]
+    set w [dict get $pair w]
+    set l [dict get $pair l]
+    set id [dict get $pair id]
+    set cin [dict get $pair cin]
+    set noise [sizing::front_noise $pair]
+
+    lappend rows [sizing::row "A1 load CL (output load, C1, A1 output)" [format "%.2f pF" [expr {[dict get $pair cl] * 1e12}]]]
+    lappend rows [sizing::row "gm1 floor at Cin1 of the chosen pair" [format "%.2f uS" [expr {[sizing::gm_floor $f_lp_min [dict get $pair cl] $am $c3 $c4 $cin] * 1e6}]] "10 % margin on top"]
+    lappend rows [sizing::row "Input pair, W/L" [format "%g/%g um" $w $l] "least noise with offset sigma at most 0.85 mV"]
+    lappend rows [sizing::row "Input device current, ss 70 C" [format "%.3f uA" [expr {$id * 1e6}]]]
+    lappend rows [sizing::row "Input device gm, ss 70 C" [format "%.2f uS" [expr {[dict get $pair gm] * 1e6}]]]
+    lappend rows [sizing::row "Cin1 (gate capacitance of one device)" [format "%.3f pF" [expr {$cin * 1e12}]]]
+    lappend rows [sizing::row "Offset sigma of the pair" [format "%.3f mV of %.0f mV" [expr {[dict get $pair offset] * 1e3}] [expr {$offset_max * 1e3}]] "sqrt(2) x 12 mV um / sqrt(W L)"]
+    set f_lp_paper [sizing::f_lp_paper [dict get $pair gm] [dict get $pair cl] $am]
+    lappend rows [sizing::row "Low-pass corner, Zhao et al. equation (8)" [format "%.0f Hz" $f_lp_paper] "leaves out the noise gain"]
+    lappend rows [sizing::row "Low-pass corner, with the noise gain" [format "%.0f Hz" [dict get $pair f_lp]] "used for sizing"]
+
+    # Noise
+    lappend rows [sizing::row "Device noise at 10 Hz and 1 kHz" [format "%.0f and %.1f nV/rtHz" [expr {[dict get $pair vn10] * 1e9}] [expr {[dict get $pair vn1k] * 1e9}]]]
+    lappend rows [sizing::row "A1 input noise Vn1, 10 Hz to 10 kHz" [format "%.2f uVrms" [expr {[dict get $noise a1] * 1e6}]] "pair, degenerated sinks, folded loads"]
+    lappend rows [sizing::row "Noise gain of A1 (C3 + C4 + Cin1)/C3" [format "%.3f" [dict get $noise gain1]]]
+    lappend rows [sizing::row "Noise gain of A2 (C1 + C2 + Cin2) C4/(C2 C3)" [format "%.4f" [dict get $noise gain2]] "Cin2 taken equal to Cin1"]
+    set example [expr {pow([sizing::noise_gain2 0.1 1.0 1.0 0.1 0.2] / [sizing::noise_gain1 1.0 0.1 0.2], 2)}]
+    lappend rows [sizing::row "Equation (10) example, A2 term over A1 term" [format "%.4f" $example] "Zhao et al. give 1/100"]
+    lappend rows [sizing::row "Front-end noise without Req" [format "%.2f uVrms" [expr {[dict get $noise total] * 1e6}]]]
+    lassign $band f1 f2
+    foreach req {0.2e12 1e12 11e12} {
+        set term [sizing::req_noise $req $c3 $worst_hot $f1 $f2]
+        set total [expr {sqrt(pow([dict get $noise total], 2) + $term * $term)}]
+        lappend rows [sizing::row [format "Req term and total at Req = %g Tohm, 70 C" [expr {$req / 1e12}]] \
+            [format "%.2f and %.2f uVrms" [expr {$term * 1e6}] [expr {$total * 1e6}]] \
+            [expr {$total > $noise_max ? "over the 10 uVrms row" : ""}]]
+    }
+
+    # Quarter-width fault at the same current
+    set fault_key [format "%g,%g" [expr {$w / 4.0}] $l]
+    if {[dict exists $devices $fault_key]} {
+        set fault [sizing::candidate [expr {$w / 4.0}] $l [dict get $devices $fault_key] $id]
+        if {[dict get $fault feasible]} {
+            set fault_noise [sizing::front_noise $fault]
+            lappend rows [sizing::row "Quarter-width pair fault, noise without Req" \
+                [format "%.2f uVrms (design %.2f)" [expr {[dict get $fault_noise total] * 1e6}] [expr {[dict get $noise total] * 1e6}]] \
+                "same current, so the row can't tell them apart"]
+        } else {
+            lappend rows [sizing::row "Quarter-width pair fault" "outside the table"]
+        }
+    } else {
+        lappend rows [sizing::row "Quarter-width pair fault" "no $fault_key device in the table"]
+    }
+
+    # Supply current
+    set fold [expr {$fold_fraction * $id}]
+    set a1_current [expr {2.0 * $id + 2.0 * $fold}]
+    set a2_current [expr {$a2_fraction * $a1_current}]
+    set bias_current [expr {$ibias + $bias_branches * $ibias}]
+    set total_current [expr {$a1_current + $a2_current + $bias_current}]
+    lappend rows [sizing::row "A1 current (pair and folded branches)" [format "%.2f uA" [expr {$a1_current * 1e6}]]]
+    lappend rows [sizing::row "A2 current, a fifth of A1" [format "%.2f uA" [expr {$a2_current * 1e6}]]]
+    lappend rows [sizing::row "IBIAS and three mirror branches" [format "%.2f uA" [expr {$bias_current * 1e6}]]]
+    lappend rows [sizing::row "Supply current" [format "%.2f uA of 4 uA" [expr {$total_current * 1e6}]]]
+
+    # Headroom at ss, 0 C, 3.0 V
+    set ut_cold [expr {$boltzmann * $worst_cold / $charge}]
+    set saturation [expr {4.0 * $ut_cold}]
+    set vcm [expr {$worst_supply / 2.0}]
+    set vsg [dict get $pair vsg_cold]
+    set tail [expr {$worst_supply - $vcm - $vsg}]
+    lappend rows [sizing::row "Input pair source-gate voltage, ss 0 C" [format "%.3f V" $vsg]]
+    lappend rows [sizing::row "Left for the tail source at VCM = 1.5 V" [format "%.3f V" $tail] [format "saturation needs about %.2f V" $saturation]]
+    set bottom [expr {$saturation + $degeneration + $saturation}]
+    lappend rows [sizing::row "Under the output: sink, degeneration, cascode" [format "%.2f + %.2f + %.2f = %.2f V" $saturation $degeneration $saturation $bottom] "of 1.5 V"]
+    lappend rows [sizing::row "Over the output: PMOS cascode load" [format "%.2f + %.2f = %.2f V" $saturation $saturation [expr {2 * $saturation}]] "of 1.5 V"]
+
+    # Req and Cf the corners need
+    set req_hp [sizing::req_floor $f_hp_max $c1 $c2 $c4 $cf_design]
+    set req_stretch [sizing::req_floor $f_hp_stretch $c1 $c2 $c4 $cf_design]
+    lappend rows [sizing::row "Req for 100 Hz at Cf = 0.5 fF" [format "%.3f Tohm" [expr {$req_hp / 1e12}]]]
+    lappend rows [sizing::row "Req for 20 Hz at Cf = 0.5 fF" [format "%.3f Tohm" [expr {$req_stretch / 1e12}]]]
+    set elements {
+        {MOS-bipolar 1/4} 2.8e-15 {7.5e12 1600e12 80000e12}
+        {MOS-bipolar 0.42/1} 0.45e-15 {0.98e12 280e12 17000e12}
+        {gate to outer 0.42/2} 0.24e-15 {11e12 3300e12 170000e12}
+    }
+    set highest {}
+    foreach {name cf values} $elements {
+        set corners {}
+        foreach req $values corner {fs_70 tt_27 ss_0} {
+            lappend corners [dict create corner $corner f_hp [sizing::f_hp $req $c1 $c2 $c4 $cf]]
+        }
+        set worst [sizing::greatest $corners f_hp]
+        set gain_db [sizing::db [sizing::gain 1.0 $c1 $c2 $c3 $c4 $cf]]
+        lappend rows [sizing::row "Element $name, highest f_hp" \
+            [format "%.3g Hz at %s, gain %.2f dB" [dict get $worst f_hp] [dict get $worst corner] $gain_db] \
+            "Req from the architecture's table"]
+    }
+
+    # A2 load for its own phase margin
+    set a2_id [expr {$a2_fraction * $id}]
+    set ut_hot [expr {$boltzmann * $worst_hot / $charge}]
+    set gm2 [expr {$a2_id / ($slope * $ut_hot)}]
+    set beta [expr {$c2 / ($c1 + $c2 + $cin)}]
+    set crossing [expr {$beta * $gm2 / (2.0 * $pi * ($a2_load + $c4))}]
+    set fold_pole [expr {$fold_fraction * $a2_id / ($slope * $ut_hot) / (2.0 * $pi * $fold_cap)}]
+    lappend rows [sizing::row "A2 input device current and gm, 70 C" [format "%.3f uA, %.2f uS" [expr {$a2_id * 1e6}] [expr {$gm2 * 1e6}]] "weak inversion"]
+    lappend rows [sizing::row "A2 feedback factor C2/(C1 + C2 + Cin2)" [format "%.3f" $beta]]
+    lappend rows [sizing::row "A2 load and unity-gain crossing" [format "%.2f pF, %.0f kHz" [expr {$a2_load * 1e12}] [expr {$crossing / 1e3}]] \
+        [format "%.0f times f_lp" [expr {$crossing / $f_lp_min}]]]
+    lappend rows [sizing::row "A2 folding-node pole" [format "%.2f MHz" [expr {$fold_pole / 1e6}]] "30 fF on the node"]
+
+    # NEF routine at the paper's own figures
+    set nef_paper [nef::nef 5.7e-6 2e-6 13.0 8900.0 300.0]
+    lappend rows [sizing::row "NEF at 5.7 uVrms, 2 uA, 13 Hz to 8.9 kHz, 300 K" [format "%.2f" $nef_paper] "Zhao et al. give 3.1"]
+
+    return [list $rows $candidates]
+}
+
+# Print the table and write the report
+proc sizing::main {arguments} {
+    if {[llength $arguments] != 2} {
+        error "usage: bioamp.tcl DEVICE_TABLE REPORT.rst"
+    }
+    lassign $arguments table report
+    set devices [sizing::read_devices $table]
+    lassign [sizing::report $devices] rows candidates
+
+    puts "sizing: front end at the worst corner (ss, 70 C and 0 C, 3.0 V)"
+    foreach row $rows {
+        lassign $row label value note
+        puts [format "  %-52s %-32s %s" $label $value $note]
+    }
+    puts "sizing: candidates (W/L um, current uA, Cin1 pF, offset mV, noise uVrms without Req)"
+    foreach pair [lsort -command sizing::by_size $candidates] {
+        if {[dict get $pair feasible]} {
+            puts [format "  %6g/%-3g %7.3f %7.3f %7.3f %7.2f" [dict get $pair w] [dict get $pair l] \
+                [expr {[dict get $pair id] * 1e6}] [expr {[dict get $pair cin] * 1e12}] \
+                [expr {[dict get $pair offset] * 1e3}] [expr {[dict get $pair noise] * 1e6}]]
+        } else {
+            puts [format "  %6g/%-3g gm floor not reached in the table" [dict get $pair w] [dict get $pair l]]
+        }
+    }
+
+    # Report
+    set out [open $report w]
+    puts $out "Front-end sizing"
+    puts $out "================"
+    puts $out ""
+    puts $out "This report is generated by ``make sizing``, which runs ``sizing/bioamp.tcl`` on the"
+    puts $out "single-device table that ``sizing/device.sp`` writes at the ss corner (70 C and 0 C, 3.0 V)."
+    puts $out "Do not edit it by hand. Every figure below comes from that run."
+    puts $out ""
+    puts $out ".. list-table::"
+    puts $out "   :header-rows: 1"
+    puts $out ""
+    puts $out "   * - Quantity"
+    puts $out "     - Value"
+    puts $out "     - Note"
+    foreach row $rows {
+        lassign $row label value note
+        puts $out "   * - $label"
+        puts $out "     - $value"
+        puts $out "     - $note"
+    }
+    puts $out ""
+    puts $out "Candidates for the input pair at ss, 70 C, each at the current that meets the gm floor:"
+    puts $out ""
+    puts $out ".. list-table::"
+    puts $out "   :header-rows: 1"
+    puts $out ""
+    puts $out "   * - W/L (um)"
+    puts $out "     - Current (uA)"
+    puts $out "     - Cin1 (pF)"
+    puts $out "     - Offset sigma (mV)"
+    puts $out "     - Noise without Req (uVrms)"
+    foreach pair [lsort -command sizing::by_size $candidates] {
+        puts $out "   * - [dict get $pair w]/[dict get $pair l]"
+        if {[dict get $pair feasible]} {
+            puts $out [format "     - %.3f" [expr {[dict get $pair id] * 1e6}]]
+            puts $out [format "     - %.3f" [expr {[dict get $pair cin] * 1e12}]]
+            puts $out [format "     - %.3f" [expr {[dict get $pair offset] * 1e3}]]
+            puts $out [format "     - %.2f" [expr {[dict get $pair noise] * 1e6}]]
+        } else {
+            puts $out "     - over 1.2"
+            puts $out "     -"
+            puts $out "     -"
+            puts $out "     - gm floor not reached in the table"
+        }
+    }
+    close $out
+    puts "sizing: wrote $report"
+}
+
+proc sizing::by_size {a b} {
+    foreach key {l w} {
+        set difference [expr {[dict get $a $key] - [dict get $b $key]}]
+        if {$difference != 0} {
+            return [expr {$difference < 0 ? -1 : 1}]
+        }
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "bioamp.tcl"} {
+    if {[catch {sizing::main $argv} message]} {
+        puts stderr "sizing: ERROR: $message"
+        exit 2
+    }
+}

@@ -49,6 +49,12 @@ Two commands do all the set-up on a fresh machine.
 
 The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limits.toml and signoff/pump.limits.toml are equal copies of the locked files, and each is included by the configuration of its name. Every configuration sets gmin to 1e-15 in its `[spice]` options, because ngspice's default of 1e-12 S caps a pseudo-resistor at about 1.5 Tohm.
 
+## Sizing
+
+`make sizing` runs sizing/device.sp, a single-device ngspice run of the input pair candidates (pfet_g5v0d10v5, W from 25 to 200 um, L of 2, 4 and 6 um) at the ss corner and 3.0 V, hot and cold. sizing/bioamp.tcl then evaluates the front end's relations after Zhao et al., Section II, with the architecture's corrections, picks the input pair and writes doc/sizing.rst. The NEF routine is sizing/nef.tcl (`tclsh sizing/nef.tcl VN_RMS ITOT F_LOW F_HIGH TEMP_K`).
+
+The pair is the quietest candidate whose offset sigma, from the PDK's threshold mismatch of 12 mV um, is at most 0.85 mV. This leaves room under the 1 mV row for a sigma estimated from 30 samples. The run that wrote doc/sizing.rst chose 200/2 um at 0.58 uA per device.
+
 ## Layout checks
 
 check/symmetry.tcl reads a flat Magic extraction of the built cell (check/extract.tcl) and groups the devices by their first two terminal nets. For the array, each group must have its specified unit count, and its centroid must lie within 0.1 pitch of the centre of all units. The pitch is the most frequent step between unit positions in the extracted layout. The check exits 0 on a pass, 1 on a failure and 2 when its input can't be read.
