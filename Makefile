@@ -10,9 +10,15 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
 # Cells, each from its generator in layout/
-CELLS = nap_caparray
+CELLS = nap_caparray nap_pair nap_ringn nap_ringp
 nap_caparray_SOURCE = layout/caparray.tcl
 nap_caparray_PROC = nap::caparray
+nap_pair_SOURCE = layout/pair.tcl
+nap_pair_PROC = nap::pair
+nap_ringn_SOURCE = layout/guardring.tcl
+nap_ringn_PROC = nap::ringn
+nap_ringp_SOURCE = layout/guardring.tcl
+nap_ringp_PROC = nap::ringp
 
 GDS = $(CELLS:%=build/gds/%.gds)
 NETLISTS = netlist/nap_caparray.spice
@@ -21,7 +27,7 @@ CONFIGS = primitives bioamp pump
 # Expected units of the array, from the front end's capacitor table
 CAPARRAY_GROUPS = XP:INP=32 XN:INN=32 XP:V2N=2 XN:V2P=2 YP:V2P=25 YN:V2N=25 YP:OUTP=2 YN:OUTN=2
 
-.PHONY: all test check signoff sizing pdk venv clean
+.PHONY: all test check check-caparray check-pair check-rings signoff sizing pdk venv clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -60,12 +66,28 @@ $(VENV)/done: requirements.txt
 venv: $(VENV)/done
 
 # Layout checks on the built cells
-check: build/gds/nap_caparray.gds | pdk
-	@rm -rf build/run/check/caparray && mkdir -p build/run/check/caparray
-	@cd build/run/check/caparray && CHECK_GDS=../../../gds/nap_caparray.gds CHECK_CELL=nap_caparray \
-	    $(MAGIC) ../../../../check/extract.tcl < /dev/null > magic.log 2>&1 \
-	    || { grep -v RLIMIT magic.log | tail -n 20; exit 1; }
-	@tclsh check/symmetry.tcl centre build/run/check/caparray/nap_caparray_flat.ext 0.1 "$(CAPARRAY_GROUPS)"
+check: check-caparray check-pair check-rings
+
+check-caparray: build/gds/nap_caparray.gds | pdk
+	@$(call extract,nap_caparray)
+	@tclsh check/symmetry.tcl centre build/run/check/nap_caparray/nap_caparray_flat.ext 0.1 "$(CAPARRAY_GROUPS)"
+
+check-pair: build/gds/nap_pair.gds | pdk
+	@$(call extract,nap_pair)
+	@tclsh check/symmetry.tcl pair build/run/check/nap_pair/nap_pair_flat.ext S 5
+
+check-rings: build/gds/nap_pair.gds | pdk
+	@rm -rf build/run/check/rings && mkdir -p build/run/check/rings
+	@cd build/run/check/rings && CHECK_GDS=../../../gds/nap_pair.gds CHECK_CELL=nap_pair CHECK_NET=B \
+	    $(MAGIC) ../../../../check/guardring.tcl < /dev/null
+
+# Flat extraction of one cell into its own run folder
+define extract
+rm -rf build/run/check/$(1) && mkdir -p build/run/check/$(1) && \
+cd build/run/check/$(1) && CHECK_GDS=../../../gds/$(1).gds CHECK_CELL=$(1) \
+    $(MAGIC) ../../../../check/extract.tcl < /dev/null > magic.log 2>&1 \
+    || { grep -v RLIMIT magic.log | tail -n 20; exit 1; }
+endef
 
 # Sizing of the front end from single-device runs at the slow corner
 build/run/sizing/device.txt: sizing/device.sp | pdk

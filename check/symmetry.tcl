@@ -144,17 +144,75 @@ proc symmetry::centre {devices expect limit} {
     return $failures
 }
 
+# Centroids of the two halves of a pair, grouped by drain net
+#   The drain is the diffusion terminal that is not on the common source.
+proc symmetry::pair {devices unit_nm source limit_nm} {
+    set groups [dict create]
+    foreach device $devices {
+        lassign $device model x y terminals
+        if {[llength [lsort -unique $terminals]] == 1} continue
+        set diffusion [lrange $terminals 1 2]
+        set drains [lsearch -all -inline -not -exact $diffusion $source]
+        if {[llength $drains] != 1} {
+            error "a $model at ($x, $y) has diffusion on [join $diffusion { and }], so no single drain beside $source"
+        }
+        dict lappend groups [lindex $drains 0] [list $x $y]
+    }
+    if {[dict size $groups] != 2} {
+        error "found [dict size $groups] drain nets ([join [dict keys $groups] {, }]), not two"
+    }
+
+    set centroids {}
+    foreach drain [lsort [dict keys $groups]] {
+        set points [dict get $groups $drain]
+        set sum_x 0.0
+        set sum_y 0.0
+        foreach point $points {
+            lassign $point x y
+            set sum_x [expr {$sum_x + $x}]
+            set sum_y [expr {$sum_y + $y}]
+        }
+        set count [llength $points]
+        lappend centroids [list $drain $count [expr {$sum_x / $count * $unit_nm}] [expr {$sum_y / $count * $unit_nm}]]
+        puts [format "  %-8s devices %3d  centroid (%.1f, %.1f) nm" $drain $count \
+            [expr {$sum_x / $count * $unit_nm}] [expr {$sum_y / $count * $unit_nm}]]
+    }
+
+    lassign $centroids first second
+    set failures {}
+    if {[lindex $first 1] != [lindex $second 1]} {
+        lappend failures "[lindex $first 0] has [lindex $first 1] units and [lindex $second 0] has [lindex $second 1]"
+    }
+    set distance [expr {hypot([lindex $first 2] - [lindex $second 2], [lindex $first 3] - [lindex $second 3])}]
+    puts [format "symmetry: centroids %.1f nm apart, limit %s nm" $distance $limit_nm]
+    if {$distance > $limit_nm} {
+        lappend failures [format "centroids of %s and %s lie %.1f nm apart, over %s nm" \
+            [lindex $first 0] [lindex $second 0] $distance $limit_nm]
+    }
+    return $failures
+}
+
 proc symmetry::main {arguments} {
-    lassign $arguments mode path limit expect_text
-    if {$mode ne "centre" || [llength $arguments] != 4} {
-        error "usage: symmetry.tcl centre FILE.ext LIMIT \"TOP:BOTTOM=COUNT ...\""
+    set usage "usage: symmetry.tcl centre FILE.ext LIMIT \"TOP:BOTTOM=COUNT ...\" | pair FILE.ext SOURCE LIMIT_NM"
+    lassign $arguments mode path
+    if {[llength $arguments] != 4 || $mode ni {centre pair}} {
+        error $usage
     }
-    if {![string is double -strict $limit] || $limit <= 0} {
-        error "limit '$limit' is not a positive number"
+    if {$mode eq "centre"} {
+        lassign $arguments mode path limit expect_text
+        if {![string is double -strict $limit] || $limit <= 0} {
+            error "limit '$limit' is not a positive number"
+        }
+        set expect [symmetry::parse_expect $expect_text]
+        lassign [symmetry::read_ext $path] unit_nm devices
+        return [symmetry::centre $devices $expect $limit]
     }
-    set expect [symmetry::parse_expect $expect_text]
+    lassign $arguments mode path source limit_nm
+    if {![string is double -strict $limit_nm] || $limit_nm < 0} {
+        error "limit '$limit_nm' is not a length in nm"
+    }
     lassign [symmetry::read_ext $path] unit_nm devices
-    return [symmetry::centre $devices $expect $limit]
+    return [symmetry::pair $devices $unit_nm $source $limit_nm]
 }
 
 # Exit 0 on a pass, 1 on a failure, 2 when the input can't be read

@@ -87,8 +87,10 @@ Where that test or run is not built yet, the table names what is planned, so you
        only for a closed ring passes the fault.
      - medium
      - The innermost ring around the pair must be a closed, contacted n-tap ring on VDD.
-     - Planned: ``check/guardring.tcl`` with a test case where the n-well ring is removed and the substrate ring
-       kept (must fail), and the ring fault entry. Not built yet.
+     - ``check/guardring.tcl`` requires the innermost ring to be a closed n-tap ring, contacted on all four
+       sides and on the body net. ``tests/test_guardring.py`` holds the case of this finding (n-well ring
+       removed, substrate ring kept), which fails, among other cases. The ``ring_deleted`` fault of
+       ``signoff/primitives.toml`` removes the ring from nap_pair and is caught by ``make check-rings``.
    * - 9
      - Each ngspice start spends about 7 s loading the kit's models, and the locked rows and faults need some
        270 starts. That is about 33 minutes on one core before DRC, LVS, extraction and the transients.

@@ -46,3 +46,26 @@ def figures(text):
     for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
         values[match.group(1)] = float(match.group(2))
     return values
+
+
+def bad_cases(name):
+    """Parameter sets that must stop a build, with the parameter each names."""
+    cases = []
+    for line in (CASES / name).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            params, parameter = (part.strip() for part in line.split("|"))
+            cases.append((params, parameter))
+    return cases
+
+
+def build_cell(source, proc, cell, params, folder):
+    """Build one cell from its generator into folder/CELL.gds."""
+    script = folder / "build.tcl"
+    script.write_text(
+        "if {[catch {\n"
+        f"    source {{{ROOT / 'layout' / 'common.tcl'}}}\n"
+        f"    source {{{ROOT / 'layout' / source}}}\n"
+        f"    nap::write_gds {cell} {proc} {{{params}}} {cell}.gds\n"
+        "} message]} {puts stderr $message; exit 1}\n"
+        "quit -noprompt\n")
+    return run_magic(script, folder)

@@ -4,32 +4,14 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT, run_magic
-
-
-def bad_cases():
-    cases = []
-    for line in (CASES / "caparray_bad_params.txt").read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            params, name = (part.strip() for part in line.split("|"))
-            cases.append((params, name))
-    return cases
+from conftest import ROOT, bad_cases, build_cell
 
 
 def build(params, folder):
-    """Build nap_caparray with the given parameter dict into folder."""
-    script = folder / "build.tcl"
-    script.write_text(
-        "if {[catch {\n"
-        f"    source {ROOT / 'layout' / 'common.tcl'}\n"
-        f"    source {ROOT / 'layout' / 'caparray.tcl'}\n"
-        f"    nap::write_gds nap_caparray nap::caparray {{{params}}} nap_caparray.gds\n"
-        "} message]} {puts stderr $message; exit 1}\n"
-        "quit -noprompt\n")
-    return run_magic(script, folder)
+    return build_cell("caparray.tcl", "nap::caparray", "nap_caparray", params, folder)
 
 
-@pytest.mark.parametrize("params, name", bad_cases())
+@pytest.mark.parametrize("params, name", bad_cases("caparray_bad_params.txt"))
 def test_bad_parameter_stops_the_build(params, name, tmp_path):
     print(f"build with {{{params}}}, expecting a stop on {name}")
     result = build(params, tmp_path)

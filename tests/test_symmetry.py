@@ -85,3 +85,38 @@ def test_extraction_of_missing_layout_fails(tmp_path):
     result = run_magic(EXTRACT, tmp_path, {"CHECK_GDS": "absent.gds", "CHECK_CELL": "absent"})
     assert result.returncode == 2
     assert "no layout" in result.stdout + result.stderr
+
+
+def pair(path, source="S", limit="5"):
+    result = subprocess.run(["tclsh", str(CHECK), "pair", str(path), source, limit],
+                            capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    return result
+
+
+@pytest.mark.parametrize("case, code", [
+    ("symmetry_pair_in.ext", 0),
+    ("symmetry_pair_out.ext", 1),
+    ("symmetry_pair_out_swapped.ext", 1),
+    ("symmetry_pair_count.ext", 1),
+])
+def test_pair_centroids_within_one_grid_step(case, code):
+    assert pair(CASES / case).returncode == code
+
+
+def test_pair_count_mismatch_is_named():
+    result = pair(CASES / "symmetry_pair_count.ext")
+    assert "D1 has 3 units and D2 has 2" in result.stdout
+
+
+@pytest.mark.parametrize("case, source", [
+    ("symmetry_pair_three.ext", "S"),
+    ("symmetry_pair_in.ext", "D1"),
+])
+def test_pair_input_that_is_not_a_pair_fails(case, source):
+    result = pair(CASES / case, source)
+    assert result.returncode == 2
+
+
+def test_pair_bad_limit_fails():
+    assert pair(CASES / "symmetry_pair_in.ext", limit="-5").returncode == 2

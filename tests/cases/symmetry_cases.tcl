@@ -32,3 +32,25 @@ set b_out {TB BB {200 100 200 322}}
 write_case symmetry_a_in_b_out.ext [concat $a_in $b_out]
 write_case symmetry_a_out_b_in.ext [concat $a_out $b_in]
 write_case symmetry_both_in.ext [concat $a_in $b_in]
+
+# Pairs of fingers on gate G, source S and drains D1 and D2, one dummy on B
+proc write_pair {name groups} {
+    set out [open $name w]
+    puts $out "# typed out by symmetry_cases.tcl"
+    puts $out "tech sky130A"
+    puts $out "scale 1000 1 500000"
+    foreach {drain points} $groups {
+        foreach {x y} $points {
+            puts $out "device msubckt sky130_fd_pr__pfet_g5v0d10v5 $x $y [expr {$x + 1}] [expr {$y + 1}] l=400 w=2500 \"B\" \"G\" 800 0 \"$drain\" 2500 0 \"S\" 2500 0"
+        }
+    }
+    puts $out "device msubckt sky130_fd_pr__pfet_g5v0d10v5 300 0 301 1 l=400 w=2500 \"B\" \"B\" 800 0 \"B\" 0 0 \"B\" 5000 0"
+    close $out
+}
+
+# D2 centroid one grid step (5 nm) from D1, then one and a half
+write_pair symmetry_pair_in.ext {D1 {0 0 200 0} D2 {100 0 102 0}}
+write_pair symmetry_pair_out.ext {D1 {0 0 200 0} D2 {100 0 103 0}}
+write_pair symmetry_pair_out_swapped.ext {D2 {0 0 200 0} D1 {100 0 103 0}}
+write_pair symmetry_pair_count.ext {D1 {0 0 200 0 100 0} D2 {50 0 150 0}}
+write_pair symmetry_pair_three.ext {D1 {0 0} D2 {100 0} D3 {200 0}}

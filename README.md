@@ -9,7 +9,8 @@ Every cell is drawn by a Tcl procedure from a parameter dict, in the style of th
 | Cell | Generator | Schematic | State |
 |---|---|---|---|
 | nap_caparray | layout/caparray.tcl | netlist/nap_caparray.spice | signed off for drc, lvs, pex and both ratio rows at every corner |
-| nap_pair, nap_ringn, nap_ringp | layout/pair.tcl, layout/guardring.tcl | | not built yet |
+| nap_pair | layout/pair.tcl | netlist/nap_pair.spice | signed off for drc, lvs, pex and the offset row |
+| nap_ringn, nap_ringp | layout/guardring.tcl | netlist/nap_ringn.spice, netlist/nap_ringp.spice | drc and pex pass; lvs is open (see signoff/pending) |
 | nap_mirror, nap_pseudores | layout/mirror.tcl, layout/pseudores.tcl | | not built yet |
 | nap_bioamp, nap_pump | | | not built yet |
 
@@ -31,6 +32,26 @@ The array holds the front end's eight capacitors in 50 fF MIM units (cap_mim_m3_
 The units sit in four bands of two rows, with the summing bus of each band between its rows. Each band is split at the vertical centre line into a P half and an N half that are mirror images, and the upper two bands are the point images of the lower two. Every capacitor's centroid therefore lies at the array centre, except for one unpaired unit of C2, which moves its centroid 0.031 pitch. A ring of dummy units tied to VSS surrounds the array, and a substrate tap ring surrounds everything.
 
 The parameters are `w` and `l` (unit plate in um, 2 to 30, on a 0.01 um grid) and the unit counts `C1` to `C4` per side. A count whose centroid would lie more than 0.1 pitch from the centre stops the build.
+
+### nap_pair
+
+The input pair of A1 is two pfet_g5v0d10v5 devices of 200/2 um, the size that `make sizing` chose. Each device is split into 8 units of two 12.5/2 um fingers, placed in two rows with a dummy unit at each row end. Row 0 reads A B B A B A A B and row 1 is the same with A and B swapped, so both devices share one centroid and the two halves of the pair are mirror images. An n-tap strip runs between every two columns, so that every device has the same surroundings and lies within the latch-up distance of a tap. The pair sits inside a closed n-tap ring on B, which is inside a substrate ring on VSS.
+
+| Port | Layer | Connects |
+|---|---|---|
+| G1, D1 | metal 3, west | gate and drain of device 1 (A) |
+| G2, D2 | metal 3, east | gate and drain of device 2 (B) |
+| S | metal 3, both sides | common source |
+| B | metal 1 | n-well, body ring, dummy units |
+| VSS | metal 1 | substrate ring |
+
+The parameters are `w` and `l` (finger, um), `nf` (fingers per unit, even) and `units` (per device, even).
+
+The pair bench (bench/pair.sp) biases the pair with 1.2 uA from the supply and holds both drains at 0.6 V. A loop moves gate 2 until the drain currents are equal and prints the gate difference as `pair.vos_mv`. Over 30 mismatch samples at tt, 27 C (`signoff sim signoff/primitives.toml pair --samples 30`) its sigma was 0.827 mV. The hand value is sqrt(2) x 12 mV um / sqrt(200 x 2 um2) = 0.849 mV, from the PDK's threshold mismatch of one pfet_g5v0d10v5, so the two agree within 3 %.
+
+### nap_ringn and nap_ringp
+
+Each is a closed, contacted tap ring around a box (`width`, `height`, ring width `ring`, thick-oxide taps with `mv 1`). nap_ringn is an n+ tap in n-well on VDD and nap_ringp a p+ tap on VSS. The same drawing routine draws the rings of nap_pair and nap_caparray.
 
 ## Tools
 
@@ -57,7 +78,13 @@ The pair is the quietest candidate whose offset sigma, from the PDK's threshold 
 
 ## Layout checks
 
-check/symmetry.tcl reads a flat Magic extraction of the built cell (check/extract.tcl) and groups the devices by their first two terminal nets. For the array, each group must have its specified unit count, and its centroid must lie within 0.1 pitch of the centre of all units. The pitch is the most frequent step between unit positions in the extracted layout. The check exits 0 on a pass, 1 on a failure and 2 when its input can't be read.
+`make check` runs the layout checks on the built cells. Each exits 0 on a pass, 1 on a failure and 2 when its input can't be read.
+
+check/symmetry.tcl reads a flat Magic extraction of the built cell (check/extract.tcl). For the array (`centre` mode) it groups the devices by their first two terminal nets. Each group must have its specified unit count, and its centroid must lie within 0.1 pitch of the centre of all units. The pitch is the most frequent step between unit positions in the extracted layout. For the pair (`pair` mode) it groups the devices by drain net, and the two centroids must lie within one 5 nm grid step of each other with equal counts.
+
+check/guardring.tcl reads the flattened layout and floods outwards from the transistors through everything that is not a tap. The taps that stop the flood form the innermost ring. They must all be n-tap, contacted on all four sides over at least half the ring's length, and on the expected net (B in nap_pair). A substrate ring alone therefore fails.
+
+Two faults in tests/faults/ are planted by `signoff run` and must fail these checks: two units of the pair swapped (symmetry check) and the pair's n-well ring removed with the substrate ring kept (ring check).
 
 ## Continuous integration
 
