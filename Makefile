@@ -10,7 +10,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
 # Cells, each from its generator in layout/
-CELLS = nap_caparray nap_pair nap_ringn nap_ringp
+CELLS = nap_caparray nap_pair nap_ringn nap_ringp nap_pseudores nap_mirror nap_mirror_n
 nap_caparray_SOURCE = layout/caparray.tcl
 nap_caparray_PROC = nap::caparray
 nap_pair_SOURCE = layout/pair.tcl
@@ -19,9 +19,15 @@ nap_ringn_SOURCE = layout/guardring.tcl
 nap_ringn_PROC = nap::ringn
 nap_ringp_SOURCE = layout/guardring.tcl
 nap_ringp_PROC = nap::ringp
+nap_pseudores_SOURCE = layout/pseudores.tcl
+nap_pseudores_PROC = nap::pseudores
+nap_mirror_SOURCE = layout/mirror.tcl
+nap_mirror_PROC = nap::mirror_p
+nap_mirror_n_SOURCE = layout/mirror.tcl
+nap_mirror_n_PROC = nap::mirror_n
 
 GDS = $(CELLS:%=build/gds/%.gds)
-NETLISTS = netlist/nap_caparray.spice
+NETLISTS = netlist/nap_caparray.spice netlist/nap_mirror.spice netlist/nap_mirror_n.spice
 CONFIGS = primitives bioamp pump
 
 # Expected units of the array, from the front end's capacitor table
@@ -32,9 +38,13 @@ CAPARRAY_GROUPS = XP:INP=32 XN:INN=32 XP:V2N=2 XN:V2P=2 YP:V2P=25 YN:V2N=25 YP:O
 all: $(GDS) $(NETLISTS)
 
 # Schematics typed out by their scripts
-netlist/nap_%.spice: netlist/%.tcl
-	@echo "netlist: nap_$*"
+netlist/nap_caparray.spice: netlist/caparray.tcl
+	@echo "netlist: nap_caparray"
 	@tclsh $< $@
+
+netlist/nap_mirror.spice netlist/nap_mirror_n.spice &: netlist/mirror.tcl
+	@echo "netlist: nap_mirror, nap_mirror_n"
+	@tclsh $< netlist
 
 pdk:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }

@@ -44,8 +44,10 @@ Where that test or run is not built yet, the table names what is planned, so you
      - high
      - The gain relation is AM = α·C3/(C1·C4/C2 + Cf). The element is sized from measured data to hold Cf at
        0.5 fF or less.
-     - Planned: nap_pseudores with ``bench/pseudores.sp``, the locked ``pseudores_cf`` row (at most 0.5 fF),
-       and the ``gain`` row at every corner. Not built yet.
+     - nap_pseudores draws the gate-to-middle element at 0.42/1.2 um and contacts each gate over the
+       substrate, off the n-well of the outer terminal. The locked ``pseudores_cf`` row measured at most
+       0.39 fF over the eleven corners (``signoff run signoff/primitives.toml``). The ``gain`` row of the
+       block is not built yet.
    * - 4
      - With drawn junction areas the pseudo-resistor reads 900 to 2000 Tohm at 27 C and below, which puts fH at
        0.007 to 0.016 Hz. A sweep from 0.1 Hz finds no corner and fails a sound design at six corners.
@@ -53,9 +55,11 @@ Where that test or run is not built yet, the table names what is planned, so you
      - The ac and loop benches sweep from 1 uHz, and f_hp reads 1e6 only when the 1 kHz gain is under 20 dB or
        the gain never falls by 3 dB down to 1 uHz. The step bench runs for a fixed time and gmin stays at 1e-15
        or less.
-     - In place: ``gmin=1e-15`` in the ``[spice]`` options of every configuration. Planned: the ac bench from
-       1 uHz, tests of its measurement on a 10 mHz band-pass fixture and on a flat attenuator (which must read
-       1e6), and the ``f_hp`` row. Not built yet.
+     - ``gmin=1e-15`` is in the ``[spice]`` options of every configuration. ``tests/test_primitive_benches.py``
+       keeps the gmin case: the drawn element reads about 500 Tohm at tt, 27 C with gmin at 1e-15 S and about
+       2 Tohm with ngspice's default. The pseudores bench reads 2.18 Tohm at fs, 70 C, its lowest corner.
+       The ac bench from 1 uHz with its tests on a 10 mHz band-pass fixture and a flat attenuator, and the
+       ``f_hp`` row, are not built yet.
    * - 5
      - The kit's junctions carry no noise, so at fs, 70 C the element across 1.6 pF gives 0.6 uVrms in .noise
        against 53 uVrms for an equal resistor. An Req at the row's floor would add about 14 uVrms that the
@@ -104,3 +108,25 @@ Cases from the second review
 ----------------------------
 
 Cases found later by reading the plan are entered below in the same way as the table above.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The gate-to-outer element, best on Cf and R in the plan's Req table, is two diodes joined at their
+       anodes, so its current saturates near 2 UT/Req. After a 50 mV input step the 80 fC on a summing node
+       would take hours to clear, and the benches that start from a solved operating point would not notice.
+       The case held: at tt, 27 C the element passes 0.9 fA at 1 V, which is the gmin floor.
+     - high
+     - nap_pseudores uses the gate-to-middle element (0.17 pA at 1 V at its worst corner, sf, 0 C). The
+       project's row ``pseudores_recovery`` holds that current to at least 0.1 pA at every corner. The block
+       configuration holds its own rows ``step_recovery`` and ``power_up``, each at most 1 s at every corner.
+     - ``tests/test_primitive_benches.py`` runs both elements and the gate-to-outer one fails the recovery
+       limit. The ``step_recovery`` and ``power_up`` rows are in ``signoff/pending`` until the block and its
+       step and power-up benches exist, so they are not built yet.

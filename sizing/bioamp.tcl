@@ -504,6 +504,8 @@ proc sizing::report {devices} {
     set total_current [expr {$a1_current + $a2_current + $bias_current}]
     lappend rows [sizing::row "A1 current (pair and folded branches)" [format "%.2f uA" [expr {$a1_current * 1e6}]]]
     lappend rows [sizing::row "A2 current, a fifth of A1" [format "%.2f uA" [expr {$a2_current * 1e6}]]]
+    set ratio [expr {round(2.0 * $id / $ibias)}]
+    lappend rows [sizing::row "Tail mirror ratio to IBIAS" [format "%d (tail %.2f uA)" $ratio [expr {$ratio * $ibias * 1e6}]] "nap_mirror"]
     lappend rows [sizing::row "IBIAS and three mirror branches" [format "%.2f uA" [expr {$bias_current * 1e6}]]]
     lappend rows [sizing::row "Supply current" [format "%.2f uA of 4 uA" [expr {$total_current * 1e6}]]]
 

@@ -69,3 +69,32 @@ def build_cell(source, proc, cell, params, folder):
         "} message]} {puts stderr $message; exit 1}\n"
         "quit -noprompt\n")
     return run_magic(script, folder)
+
+
+def kit_library():
+    """The PDK's combined model library for ngspice."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK", "sky130A")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set, so ngspice can't load the models")
+    path = pathlib.Path(pdk_root) / pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        pytest.fail(f"no model library at {path}")
+    return path
+
+
+def run_bench(bench, case, folder, options="gmin=1e-15", corner=None):
+    """Run a bench deck on a test case in place of the extracted cell."""
+    lines = (ROOT / "bench" / bench).read_text().splitlines()
+    head = [lines[0], ".param vdd=3.3", ".temp 27"]
+    if options:
+        head.append(f".option {options}")
+    if corner:
+        head.append(f".lib {kit_library()} {corner}")
+    deck = head + [f".include {CASES / case}"] + lines[1:]
+    path = folder / bench
+    path.write_text("\n".join(deck) + "\n")
+    print(f"{bench} on {case}")
+    result = run_ngspice(path, folder, timeout=300)
+    print(result.stdout[-3000:], result.stderr[-1000:])
+    return result, figures(result.stdout)

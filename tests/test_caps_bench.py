@@ -2,20 +2,11 @@
 
 import pytest
 
-from conftest import CASES, ROOT, figures, run_ngspice
-
-BENCH = ROOT / "bench" / "caps.sp"
+import conftest
 
 
 def run_bench(case, tmp_path):
-    """Run the bench with an ideal array in place of the extracted one."""
-    lines = BENCH.read_text().splitlines()
-    deck = [lines[0], ".param vdd=3.3", f".include {CASES / case}"] + lines[1:]
-    path = tmp_path / "caps.sp"
-    path.write_text("\n".join(deck) + "\n")
-    result = run_ngspice(path, tmp_path)
-    print(result.stdout[-2000:])
-    return result, figures(result.stdout)
+    return conftest.run_bench("caps.sp", case, tmp_path, options=None)
 
 
 # Hand calculation: |(C3/C4)/16 - 1| and |(C2/C1)/12.5 - 1| from the case's values

@@ -1,0 +1,80 @@
+Pseudo-resistors of nap_pseudores
+
+* Terminals at mid supply, so that each element sits at zero bias
+.param vbias = {vdd/2}
+
+* One copy for each driven element, the other terminals at AC ground
+.subckt drive_copy ref params: drv_p=0 drv_n=0
+XDUT ap bp an bn ref nap_pseudores
+VAP ap ref dc {vbias} ac {drv_p}
+VBP bp ref dc {vbias} ac 0
+VAN an ref dc {vbias} ac {drv_n}
+VBN bn ref dc {vbias} ac 0
+.ends drive_copy
+
+XP 0 drive_copy drv_p=1 drv_n=0
+XN 0 drive_copy drv_p=0 drv_n=1
+
+* Copy for the large-signal currents, both A terminals swept about B
+XDC da dbp da dbn 0 nap_pseudores
+VDA da 0 dc {vbias}
+VDBP dbp 0 dc {vbias}
+VDBN dbn 0 dc {vbias}
+
+.control
+set noaskquit
+
+* Resistance from the in-phase current at 1 mHz, lower of the pair
+ac lin 1 1m 1m
+let r_p_tohm = 1 / real(i(v.xp.vbp)) / 1e12
+let r_n_tohm = 1 / real(i(v.xn.vbn)) / 1e12
+print r_p_tohm r_n_tohm
+let r_tohm = r_p_tohm
+if r_n_tohm < r_p_tohm
+  let r_tohm = r_n_tohm
+end
+print r_tohm
+
+* Capacitance across each element at 1 kHz
+ac lin 1 1k 1k
+let w = 2 * pi * real(frequency)
+let cf_p_ff = imag(i(v.xp.vbp)) / w * 1e15
+let cf_n_ff = imag(i(v.xn.vbn)) / w * 1e15
+print cf_p_ff cf_n_ff
+
+* Larger capacitance of the pair
+let cf_ff = cf_p_ff
+if cf_n_ff > cf_p_ff
+  let cf_ff = cf_n_ff
+end
+print cf_ff
+
+* Currents at 0.1 V and 1 V across each element, both signs (pA, into B)
+op
+let low = v(dbp) - 1
+let high = v(dbp) + 1
+dc vda $&low $&high 0.1
+let ip = i(vdbp) * 1e12
+let in = i(vdbn) * 1e12
+let i_p_m1v_pa = ip[0]
+let i_p_m100mv_pa = ip[9]
+let i_p_100mv_pa = ip[11]
+let i_p_1v_pa = ip[20]
+let i_n_m1v_pa = in[0]
+let i_n_m100mv_pa = in[9]
+let i_n_100mv_pa = in[11]
+let i_n_1v_pa = in[20]
+print i_p_m1v_pa i_p_m100mv_pa i_p_100mv_pa i_p_1v_pa
+print i_n_m1v_pa i_n_m100mv_pa i_n_100mv_pa i_n_1v_pa
+
+* Smallest current at 1 V, which sets the recovery from a large step
+let ends = vector(4)
+let ends[0] = abs(ip[0])
+let ends[1] = abs(ip[20])
+let ends[2] = abs(in[0])
+let ends[3] = abs(in[20])
+let i_1v_min_pa = minimum(ends)
+print i_1v_min_pa
+.endc
+
+.end

@@ -11,7 +11,8 @@ Every cell is drawn by a Tcl procedure from a parameter dict, in the style of th
 | nap_caparray | layout/caparray.tcl | netlist/nap_caparray.spice | signed off for drc, lvs, pex and both ratio rows at every corner |
 | nap_pair | layout/pair.tcl | netlist/nap_pair.spice | signed off for drc, lvs, pex and the offset row |
 | nap_ringn, nap_ringp | layout/guardring.tcl | netlist/nap_ringn.spice, netlist/nap_ringp.spice | drc and pex pass; lvs is open (see signoff/pending) |
-| nap_mirror, nap_pseudores | layout/mirror.tcl, layout/pseudores.tcl | | not built yet |
+| nap_mirror, nap_mirror_n | layout/mirror.tcl | netlist/nap_mirror.spice, netlist/nap_mirror_n.spice | signed off for drc, lvs, pex and their ratio rows |
+| nap_pseudores | layout/pseudores.tcl | netlist/nap_pseudores.spice | signed off for drc, lvs, pex and its resistance, capacitance and recovery rows |
 | nap_bioamp, nap_pump | | | not built yet |
 
 What is not built or not met yet is listed in signoff/pending, one row each with its reason. The list is printed at the end of every sign-off run.
@@ -52,6 +53,36 @@ The pair bench (bench/pair.sp) biases the pair with 1.2 uA from the supply and h
 ### nap_ringn and nap_ringp
 
 Each is a closed, contacted tap ring around a box (`width`, `height`, ring width `ring`, thick-oxide taps with `mv 1`). nap_ringn is an n+ tap in n-well on VDD and nap_ringp a p+ tap on VSS. The same drawing routine draws the rings of nap_pair and nap_caparray.
+
+### nap_mirror and nap_mirror_n
+
+A wide-swing cascode mirror. The mirror devices (M1 at the input, M2 at the output) sit in one row and the cascodes (M3, M4) in the row above, in the same columns. The input units are in the middle of the row with the output units split evenly on both sides, and a dummy unit closes each row end. The cascode row is mirrored so that each mirror drain meets its cascode source in a straight line. Every device is a pfet_g5v0d10v5 (nap_mirror) or nfet_g5v0d10v5 (nap_mirror_n) of 4/4 um, inside a body ring on S.
+
+| Port | Connects |
+|---|---|
+| IN | input current, the mirror gates and the input cascode drain |
+| OUT | output cascode drains |
+| BIAS | cascode gates |
+| S | sources and bodies (VDD for nap_mirror, VSS for nap_mirror_n) |
+| VSS | substrate ring (nap_mirror only) |
+
+nap_mirror is the tail source of A1, with 1 input and 12 output units. The ratio of 12 is the one `make sizing` gives for a 1.2 uA tail from the 100 nA reference. nap_mirror_n has 2 input and 2 output units (one to one). The parameters are `type` (n or p), `w` and `l` (um), `in` and `out` (units, `out` even).
+
+The mirror bench draws 100 nA from IN, holds BIAS 0.2 V beyond IN and sweeps OUT from ground to 0.4 V under the supply (nap_mirror_n from 0.4 V to the supply). It prints each point and the worst error against the set ratio. In the run of `signoff run signoff/primitives.toml` the worst errors over the eleven corners were 0.17 % (nap_mirror, ff, 70 C) and 0.64 % (nap_mirror_n, ff, 70 C), against a limit of 1 %. The NMOS form is held to that limit by a row of the project's own.
+
+### nap_pseudores
+
+Two pseudo-resistors (P and N). Each is two diode-connected pfet_g5v0d10v5 of 0.42/1.2 um in series, gates and drains on the middle node. Each device sits in its own n-well with a tap strip beside its source, both on its outer terminal. The gate leaves the well and is contacted over the substrate, where it also meets the drain. This keeps the middle node's wiring off the wells, which are the outer terminals, so the wiring loads the middle node to ground instead of adding to the capacitance across the element.
+
+| Port | Connects |
+|---|---|
+| AP, BP | outer terminals of the P element |
+| AN, BN | outer terminals of the N element |
+| VSS | substrate ring |
+
+The pseudores bench holds every terminal at VDD/2 and reads each element by AC at 1 mHz (resistance from the in-phase current) and at 1 kHz (capacitance across). It prints the lower resistance, the larger capacitance and each element's currents at plus and minus 0.1 V and 1 V. In the run of `signoff run signoff/primitives.toml` the lowest resistance was 2.18 Tohm (fs, 70 C) and the largest capacitance 0.39 fF (sf, 0 C). At 0 C the resistance reads about 2000 Tohm because gmin (1e-15 S) holds it there.
+
+The element was chosen over the gate-to-outer-terminal element of the plan's Req table, which has less capacitance but is two diodes that meet at their anodes. That element passes no more than a few aA at any voltage, so after a large input step the front end would stay saturated for hours. The project's row pseudores_recovery therefore holds the smallest current at 1 V across either element to at least 0.1 pA, which clears the 80 fC of a 50 mV input step in under a second. The drawn element gave 0.17 pA at sf, 0 C, its worst corner.
 
 ## Tools
 
@@ -97,3 +128,4 @@ The run was timed on two cores with the command below, from a fresh clone and an
 | Project state when timed | Wall time |
 |---|---|
 | nap_caparray only, the other configurations without cells | 26 s |
+| every primitive, with the sizing run and the two layout faults | see below |
