@@ -128,4 +128,4 @@ The run was timed on two cores with the command below, from a fresh clone and an
 | Project state when timed | Wall time |
 |---|---|
 | nap_caparray only, the other configurations without cells | 26 s |
-| every primitive, with the sizing run and the two layout faults | see below |
+| every primitive, with the sizing run and the two layout faults | 115 s |
