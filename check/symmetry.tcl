@@ -71,6 +71,19 @@ proc symmetry::pitch {values axis} {
     return $best
 }
 
+# Mean position of a list of {x y} points
+proc symmetry::centroid {points} {
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach point $points {
+        lassign $point x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set count [llength $points]
+    return [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
+}
+
 # Parse "TOP:BOTTOM=COUNT ..." into a dict
 proc symmetry::parse_expect {text} {
     set expect [dict create]
@@ -121,15 +134,8 @@ proc symmetry::centre {devices expect limit} {
         set wanted [expr {[dict exists $expect $key] ? [dict get $expect $key] : 0}]
         set offset 0.0
         if {$count > 0} {
-            set sum_x 0.0
-            set sum_y 0.0
-            foreach point $points {
-                lassign $point x y
-                set sum_x [expr {$sum_x + $x}]
-                set sum_y [expr {$sum_y + $y}]
-            }
-            set offset [expr {hypot(($sum_x / $count - $centre_x) / $pitch_x, \
-                ($sum_y / $count - $centre_y) / $pitch_y)}]
+            lassign [symmetry::centroid $points] mean_x mean_y
+            set offset [expr {hypot(($mean_x - $centre_x) / $pitch_x, ($mean_y - $centre_y) / $pitch_y)}]
         }
         set verdict ok
         if {$count != $wanted} {
@@ -165,17 +171,12 @@ proc symmetry::pair {devices unit_nm source limit_nm} {
     set centroids {}
     foreach drain [lsort [dict keys $groups]] {
         set points [dict get $groups $drain]
-        set sum_x 0.0
-        set sum_y 0.0
-        foreach point $points {
-            lassign $point x y
-            set sum_x [expr {$sum_x + $x}]
-            set sum_y [expr {$sum_y + $y}]
-        }
         set count [llength $points]
-        lappend centroids [list $drain $count [expr {$sum_x / $count * $unit_nm}] [expr {$sum_y / $count * $unit_nm}]]
-        puts [format "  %-8s devices %3d  centroid (%.1f, %.1f) nm" $drain $count \
-            [expr {$sum_x / $count * $unit_nm}] [expr {$sum_y / $count * $unit_nm}]]
+        lassign [symmetry::centroid $points] mean_x mean_y
+        set x_nm [expr {$mean_x * $unit_nm}]
+        set y_nm [expr {$mean_y * $unit_nm}]
+        lappend centroids [list $drain $count $x_nm $y_nm]
+        puts [format "  %-8s devices %3d  centroid (%.1f, %.1f) nm" $drain $count $x_nm $y_nm]
     }
 
     lassign $centroids first second

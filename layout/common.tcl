@@ -115,6 +115,35 @@ proc nap::kit_device {device params} {
     return [magic::gencell_makecell sky130::$device {*}$merged]
 }
 
+# PDK thick-oxide MOS unit with its gate contact on top and no guard ring
+#   Returns a dict of the cell and its geometry relative to its origin: outline,
+#   source and drain strip positions, diffusion and gate contact heights. The
+#   geometry follows the PDK generator's drawing rules and is checked against
+#   the outline it drew, so that a changed generator stops the build.
+proc nap::mos_unit {cell type w l nf} {
+    set device [expr {$type eq "p" ? "sky130_fd_pr__pfet_g5v0d10v5" : "sky130_fd_pr__nfet_g5v0d10v5"}]
+    set unit [nap::kit_device $device [list w $w l $l nf $nf guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]]
+    load $unit
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+
+    # The PMOS outline is its n-well, the NMOS outline its diffusion and gate
+    lassign [dict get {p {0.31 0.235 0.65 0.5} n {0.13 0.19 0.29 0.44}} $type] below gate_gap width_extra above
+    set finger [nap::i [expr {$l + 0.29}]]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {int(round(($k - $nf / 2.0) * $finger))}]
+    }
+    set diff_bottom [expr {$by1 + [nap::i $below]}]
+    set diff_top [expr {$diff_bottom + [nap::i $w]}]
+    set gate_y1 [expr {$diff_top + [nap::i $gate_gap]}]
+    if {$bx2 - $bx1 != $nf * $finger + [nap::i $width_extra] || $by2 != $diff_top + [nap::i $above]} {
+        error "$cell: PDK unit outline $bx1 $by1 $bx2 $by2 differs from the expected device"
+    }
+    return [dict create unit $unit bx1 $bx1 by1 $by1 bx2 $bx2 by2 $by2 strips $strips \
+        diff_bottom $diff_bottom diff_top $diff_top gate_y1 $gate_y1 gate_y2 [expr {$gate_y1 + [nap::i 0.17]}]]
+}
+
 # Place a cell with its origin at (x, y), in internal units
 proc nap::place {cell x y {orient 0}} {
     box values $x $y $x $y

@@ -38,25 +38,10 @@ proc nap::mirror {cell params} {
     set pattern [concat D [nap::mirror_pattern [dict get $params in] [dict get $params out]] D]
     set columns [llength $pattern]
 
-    # Unit from the PDK generator, gate contact on top, no guard ring of its own
-    set device [expr {$type eq "p" ? "sky130_fd_pr__pfet_g5v0d10v5" : "sky130_fd_pr__nfet_g5v0d10v5"}]
-    set unit [nap::kit_device $device [list w $w l $l nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]]
-    load $unit
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
-
-    # Unit geometry from the generator's drawing rules, checked against its outline;
-    # the PMOS outline is its n-well, the NMOS outline its diffusion and gate
-    set rules [dict get {p {0.31 0.235 0.65 0.5} n {0.13 0.19 0.29 0.44}} $type]
-    lassign $rules below gate_gap width_extra above
-    set strip [nap::i [expr {($l + 0.29) / 2.0}]]
-    set diff_bottom [expr {$by1 + [nap::i $below]}]
-    set diff_top [expr {$diff_bottom + [nap::i $w]}]
-    set gate_y1 [expr {$diff_top + [nap::i $gate_gap]}]
-    set gate_y2 [expr {$gate_y1 + [nap::i 0.17]}]
-    if {$bx2 - $bx1 != 2 * $strip + [nap::i $width_extra] || $by2 != $diff_top + [nap::i $above]} {
-        error "$cell: PDK unit outline $bx1 $by1 $bx2 $by2 differs from the expected device"
-    }
+    # Unit from the PDK generator
+    set geometry [nap::mos_unit $cell $type $w $l 1]
+    dict with geometry {}
+    set strip [lindex $strips end]
 
     # Rows and tracks: gate and source tracks under the mirror row, the middle
     # nodes and outputs between the rows, the cascode bias over the cascode row

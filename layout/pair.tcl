@@ -50,27 +50,10 @@ proc nap::pair {cell params} {
     set units [dict get $params units]
     lassign [nap::pair_pattern $units] row0 row1
 
-    # Unit from the PDK generator, gate contacts on top, no guard ring of its own
-    set unit [nap::kit_device sky130_fd_pr__pfet_g5v0d10v5 [list w $w l $l nf $nf guard 0 \
-        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]]
-    load $unit
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
-
-    # Unit geometry relative to its origin, from the generator's drawing rules
-    set finger [nap::i [expr {$l + 0.29}]]
-    set strip_x {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend strip_x [expr {($k - $nf / 2) * $finger}]
-    }
-    set diff_bottom [expr {$by1 + [nap::i 0.31]}]
-    set diff_top [expr {$diff_bottom + [nap::i $w]}]
-    set gate_y1 [expr {$diff_top + [nap::i 0.235]}]
-    set gate_y2 [expr {$gate_y1 + [nap::i 0.17]}]
-    set expected_width [expr {$nf * $finger + [nap::i 0.65]}]
-    if {$bx2 - $bx1 != $expected_width || $by2 != $diff_top + [nap::i 0.5]} {
-        error "$cell: PDK unit outline $bx1 $by1 $bx2 $by2 differs from the expected device"
-    }
+    # Unit from the PDK generator
+    set geometry [nap::mos_unit $cell p $w $l $nf]
+    dict with geometry {}
+    set strip_x $strips
 
     # Rows, channels and rings
     set gap [nap::i 1.5]

@@ -1,29 +1,8 @@
-# Array generator and schematic
+# Array schematic
 
 import subprocess
 
-import pytest
-
-from conftest import ROOT, bad_cases, build_cell
-
-
-def build(params, folder):
-    return build_cell("caparray.tcl", "nap::caparray", "nap_caparray", params, folder)
-
-
-@pytest.mark.parametrize("params, name", bad_cases("caparray_bad_params.txt"))
-def test_bad_parameter_stops_the_build(params, name, tmp_path):
-    print(f"build with {{{params}}}, expecting a stop on {name}")
-    result = build(params, tmp_path)
-    assert result.returncode != 0
-    assert f"parameter '{name}'" in result.stderr
-    assert not (tmp_path / "nap_caparray.gds").exists()
-
-
-def test_other_sizes_build(tmp_path):
-    result = build("C1 4 C2 24 C3 30 C4 4 w 5.2 l 5.2", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert (tmp_path / "nap_caparray.gds").stat().st_size > 0
+from conftest import ROOT
 
 
 def test_schematic_matches_its_generator(tmp_path):

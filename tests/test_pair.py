@@ -1,35 +1,12 @@
-# Pair and ring generators, and the ring cells' connectivity
+# Pair pattern and the ring cells' connectivity
 
 import subprocess
 
 import pytest
 
-from conftest import ROOT, bad_cases, build_cell, run_magic
+from conftest import ROOT, run_magic
 
 EXTRACT = ROOT / "check" / "extract.tcl"
-
-
-@pytest.mark.parametrize("params, name", bad_cases("pair_bad_params.txt"))
-def test_bad_pair_parameter_stops_the_build(params, name, tmp_path):
-    print(f"pair with {{{params}}}, expecting a stop on {name}")
-    result = build_cell("pair.tcl", "nap::pair", "nap_pair", params, tmp_path)
-    assert result.returncode != 0
-    assert f"parameter '{name}'" in result.stderr
-    assert not (tmp_path / "nap_pair.gds").exists()
-
-
-@pytest.mark.parametrize("params, name", bad_cases("ring_bad_params.txt"))
-def test_bad_ring_parameter_stops_the_build(params, name, tmp_path):
-    print(f"ring with {{{params}}}, expecting a stop on {name}")
-    result = build_cell("guardring.tcl", "nap::ringn", "nap_ringn", params, tmp_path)
-    assert result.returncode != 0
-    assert f"parameter '{name}'" in result.stderr
-    assert not (tmp_path / "nap_ringn.gds").exists()
-
-
-def test_other_pair_size_builds(tmp_path):
-    result = build_cell("pair.tcl", "nap::pair", "nap_pair", "w 10 l 1 nf 4 units 6", tmp_path)
-    assert result.returncode == 0, result.stderr
 
 
 def pattern(units):

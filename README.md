@@ -8,11 +8,11 @@ Every cell is drawn by a Tcl procedure from a parameter dict, in the style of th
 
 | Cell | Generator | Schematic | State |
 |---|---|---|---|
-| nap_caparray | layout/caparray.tcl | netlist/nap_caparray.spice | signed off for drc, lvs, pex and both ratio rows at every corner |
-| nap_pair | layout/pair.tcl | netlist/nap_pair.spice | signed off for drc, lvs, pex and the offset row |
+| nap_caparray | layout/caparray.tcl | netlist/nap_caparray.spice | drc, lvs, pex and both ratio rows pass at every corner |
+| nap_pair | layout/pair.tcl | netlist/nap_pair.spice | drc, lvs, pex and the offset row pass |
 | nap_ringn, nap_ringp | layout/guardring.tcl | netlist/nap_ringn.spice, netlist/nap_ringp.spice | drc and pex pass; lvs is open (see signoff/pending) |
-| nap_mirror, nap_mirror_n | layout/mirror.tcl | netlist/nap_mirror.spice, netlist/nap_mirror_n.spice | signed off for drc, lvs, pex and their ratio rows |
-| nap_pseudores | layout/pseudores.tcl | netlist/nap_pseudores.spice | signed off for drc, lvs, pex and its resistance, capacitance and recovery rows |
+| nap_mirror, nap_mirror_n | layout/mirror.tcl | netlist/nap_mirror.spice, netlist/nap_mirror_n.spice | drc, lvs, pex and their ratio rows pass |
+| nap_pseudores | layout/pseudores.tcl | netlist/nap_pseudores.spice | drc, lvs, pex and its resistance, capacitance and recovery rows pass |
 | nap_bioamp, nap_pump | | | not built yet |
 
 What is not built or not met yet is listed in signoff/pending, one row each with its reason. The list is printed at the end of every sign-off run.
