@@ -23,7 +23,16 @@ let id1_ua = i(vd1) * 1e6
 let id2_ua = i(vd2) * 1e6
 let vos_mv = (v(g2) - v(g1)) * 1e3
 print id1_ua id2_ua
-print vos_mv
+
+* A loop on its bound means a device that does not conduct. Every sample would
+* then read the same offset, which a sigma can't tell from a good pair, so the
+* run is stopped with an ngspice error instead of printing a figure.
+if abs(vos_mv) < 400
+  print vos_mv
+else
+  echo "pair: the loop sits on its bound, so one device does not conduct"
+  let stop = 1 / 0
+end
 .endc
 
 .end

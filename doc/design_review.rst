@@ -122,9 +122,11 @@ Cases found later by reading the plan are entered below in the same way as the t
      - The gate-to-outer element, best on Cf and R in the plan's Req table, is two diodes joined at their
        anodes, so its current saturates near 2 UT/Req. After a 50 mV input step the 80 fC on a summing node
        would take hours to clear, and the benches that start from a solved operating point would not notice.
-       The case held: at tt, 27 C the element passes 0.9 fA at 1 V, which is the gmin floor.
+       The case held: at tt, 27 C the element passes 0.9 fA at 1 V, which is the gmin floor
+       (``tests/test_primitive_benches.py``).
      - high
-     - nap_pseudores uses the gate-to-middle element (0.17 pA at 1 V at its worst corner, sf, 0 C). The
+     - nap_pseudores uses the gate-to-middle element (0.17 pA at 1 V at its worst corner, sf, 0 C, in
+       ``signoff run signoff/primitives.toml``). The
        project's row ``pseudores_recovery`` holds that current to at least 0.1 pA at every corner. The block
        configuration holds its own rows ``step_recovery`` and ``power_up``, each at most 1 s at every corner.
      - ``tests/test_primitive_benches.py`` runs both elements and the gate-to-outer one fails the recovery

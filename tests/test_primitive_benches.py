@@ -49,11 +49,21 @@ def test_mirror_worst_error(case, expected, inside, tmp_path):
     assert (values["ratio_err_pct"] <= 1.0) == inside
 
 
-@pytest.mark.parametrize("case, expected", [("mirror_n_inside.spice", 0.9), ("mirror_n_past.spice", 1.1)])
+@pytest.mark.parametrize("case, expected", [
+    ("mirror_n_inside.spice", 0.9),
+    ("mirror_n_past.spice", 1.1),
+    ("mirror_n_low_end.spice", 20.0),
+    ("mirror_n_high_end.spice", 22.0),
+])
 def test_mirror_n_error(case, expected, tmp_path):
     result, values = run_bench("mirror_n.sp", case, tmp_path)
     assert result.returncode == 0
     assert values["ratio_err_pct"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_mirror_without_output_fails(tmp_path):
+    result, values = run_bench("mirror.sp", "mirror_open.spice", tmp_path)
+    assert values["ratio_err_pct"] == pytest.approx(100.0, abs=0.1)
 
 
 def test_default_gmin_caps_the_pseudo_resistor(tmp_path):
@@ -80,3 +90,18 @@ def test_recovery_current_of_each_element(case, recovers, tmp_path):
     assert result.returncode == 0
     print(f"{case}: {values['i_1v_min_pa']:.3g} pA at 1 V, Cf {values['cf_ff']:.3g} fF")
     assert (values["i_1v_min_pa"] >= 0.1) == recovers
+
+
+# Hand values: equal currents need gate 2 at gate 1 plus the built-in offset
+@pytest.mark.parametrize("case, expected", [("pair_offset_plus.spice", 1.0), ("pair_offset_minus.spice", -1.0)])
+def test_pair_offset(case, expected, tmp_path):
+    result, values = run_bench("pair.sp", case, tmp_path)
+    assert result.returncode == 0
+    assert values["vos_mv"] == pytest.approx(expected, abs=1e-3)
+    assert values["id1_ua"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_pair_with_an_open_device_stops(tmp_path):
+    result, values = run_bench("pair.sp", "pair_open_device.spice", tmp_path)
+    assert "vos_mv" not in values
+    assert "error" in (result.stdout + result.stderr).lower()
