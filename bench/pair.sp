@@ -24,14 +24,22 @@ let id2_ua = i(vd2) * 1e6
 let vos_mv = (v(g2) - v(g1)) * 1e3
 print id1_ua id2_ua
 
-* A loop on its bound means a device that does not conduct. Every sample would
-* then read the same offset, which a sigma can't tell from a good pair, so the
-* run is stopped with an ngspice error instead of printing a figure.
-if abs(vos_mv) < 400
-  print vos_mv
-else
-  echo "pair: the loop sits on its bound, so one device does not conduct"
+* Stop unless each drain carries a quarter of the tail
+* A pair that does not conduct (no device, or its ports out of order) reads an
+* offset of exactly zero, and a loop on its bound reads the same offset in every
+* sample. A sigma can't tell either from a good pair, so the run is stopped with
+* an ngspice error instead of printing a figure.
+let quarter_ua = @itail[dc] * 1e6 / 4
+if id1_ua < quarter_ua | id2_ua < quarter_ua
+  echo "pair: a drain carries under a quarter of the tail, so the pair does not conduct"
   let stop = 1 / 0
+else
+  if abs(vos_mv) < 400
+    print vos_mv
+  else
+    echo "pair: the loop sits on its bound, so the offset is out of its reach"
+    let stop = 1 / 0
+  end
 end
 .endc
 

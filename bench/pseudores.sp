@@ -24,28 +24,62 @@ VDBN dbn 0 dc {vbias}
 .control
 set noaskquit
 
-* Resistance from the in-phase current at 1 mHz, lower of the pair
+* Read each element at 1 mHz from its in-phase current
+* Every figure starts at a value that fails its row. An element's own figures
+* are set only when it passes in-phase current, and the worst of the pair only
+* when both do, so an open element never leaves the other's value in its place.
 ac lin 1 1m 1m
-let r_p_tohm = 1 / real(i(v.xp.vbp)) / 1e12
-let r_n_tohm = 1 / real(i(v.xn.vbn)) / 1e12
+let g_p = real(i(v.xp.vbp))
+let g_n = real(i(v.xn.vbn))
+let r_p_tohm = 0
+let r_n_tohm = 0
+if g_p > 0
+  let r_p_tohm = 1 / g_p / 1e12
+  set p_read
+else
+  echo "pseudores: the P element passes no in-phase current"
+end
+if g_n > 0
+  let r_n_tohm = 1 / g_n / 1e12
+  set n_read
+else
+  echo "pseudores: the N element passes no in-phase current"
+end
+if $?p_read & $?n_read
+  set both_read
+end
 print r_p_tohm r_n_tohm
-let r_tohm = r_p_tohm
-if r_n_tohm < r_p_tohm
-  let r_tohm = r_n_tohm
+
+* Lower resistance of the pair
+let r_tohm = 0
+if $?both_read
+  let r_tohm = r_p_tohm
+  if r_n_tohm < r_p_tohm
+    let r_tohm = r_n_tohm
+  end
 end
 print r_tohm
 
 * Capacitance across each element at 1 kHz
 ac lin 1 1k 1k
 let w = 2 * pi * real(frequency)
-let cf_p_ff = imag(i(v.xp.vbp)) / w * 1e15
-let cf_n_ff = imag(i(v.xn.vbn)) / w * 1e15
+let cf_p_ff = 1e6
+let cf_n_ff = 1e6
+if $?p_read
+  let cf_p_ff = imag(i(v.xp.vbp)) / w * 1e15
+end
+if $?n_read
+  let cf_n_ff = imag(i(v.xn.vbn)) / w * 1e15
+end
 print cf_p_ff cf_n_ff
 
 * Larger capacitance of the pair
-let cf_ff = cf_p_ff
-if cf_n_ff > cf_p_ff
-  let cf_ff = cf_n_ff
+let cf_ff = 1e6
+if $?both_read
+  let cf_ff = cf_p_ff
+  if cf_n_ff > cf_p_ff
+    let cf_ff = cf_n_ff
+  end
 end
 print cf_ff
 
@@ -68,12 +102,15 @@ print i_p_m1v_pa i_p_m100mv_pa i_p_100mv_pa i_p_1v_pa
 print i_n_m1v_pa i_n_m100mv_pa i_n_100mv_pa i_n_1v_pa
 
 * Smallest current at 1 V, which sets the recovery from a large step
-let ends = vector(4)
-let ends[0] = abs(ip[0])
-let ends[1] = abs(ip[20])
-let ends[2] = abs(in[0])
-let ends[3] = abs(in[20])
-let i_1v_min_pa = minimum(ends)
+let i_1v_min_pa = 0
+if $?both_read
+  let ends = vector(4)
+  let ends[0] = abs(ip[0])
+  let ends[1] = abs(ip[20])
+  let ends[2] = abs(in[0])
+  let ends[3] = abs(in[20])
+  let i_1v_min_pa = minimum(ends)
+end
 print i_1v_min_pa
 .endc
 

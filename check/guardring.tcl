@@ -26,6 +26,64 @@ namespace eval guardring {
     variable least_share 0.5
 }
 
+# Walk the GDS records from HEADER to ENDLIB
+#   Magic reads a cut file as far as it goes and ignores anything after ENDLIB,
+#   so both are caught here. Zero bytes after ENDLIB are block padding.
+proc guardring::walk_gds {path} {
+    set file [open $path rb]
+    set data [read $file]
+    close $file
+    set size [string length $data]
+
+    set at 0
+    set type -1
+    while {$type != 4} {
+        if {$at + 4 > $size} {
+            error "$path ends inside a record or before ENDLIB (byte $at)"
+        }
+        binary scan $data @${at}Sucu length type
+        if {$at == 0 && $type != 0} {
+            error "$path does not begin with a GDS HEADER record"
+        }
+        if {$length < 4 || $length % 2} {
+            error "$path has a record of length $length at byte $at"
+        }
+        if {$at + $length > $size} {
+            error "$path ends inside a record or before ENDLIB (byte $at)"
+        }
+        incr at $length
+    }
+    if {[string trimright [string range $data $at end] \0] ne ""} {
+        error "$path has [expr {$size - $at}] bytes after ENDLIB"
+    }
+}
+
+# Read the GDS into Magic, stopping on any error it reports
+#   Magic reports a broken record only by printing to stderr and keeps what it
+#   could read, so puts is wrapped for the read to catch those lines.
+proc guardring::read_gds {path} {
+    variable printed {}
+    rename ::puts ::guardring::puts_through
+    proc ::puts {args} {
+        if {[llength $args] > 1 && [lindex $args end-1] eq "stderr"} {
+            append ::guardring::printed [lindex $args end]
+        }
+        ::guardring::puts_through {*}$args
+    }
+    set failed [catch {guardring::magic gds read $path} message]
+    rename ::puts {}
+    rename ::guardring::puts_through ::puts
+
+    if {$failed} {
+        error "Magic could not read $path: $message"
+    }
+    foreach line [split $printed \n] {
+        if {[string match -nocase *error* $line]} {
+            error "Magic reported a broken layout in $path: [string trim $line]"
+        }
+    }
+}
+
 # Read the rectangles of a .mag file into a dict of layer to rectangles
 proc guardring::read_mag {path} {
     set file [open $path]
@@ -184,6 +242,80 @@ proc guardring::ring {bounding} {
     return $queue
 }
 
+# Flood in from the border through every cell that is not part of the ring
+#   Returns one flag per cell.
+proc guardring::outside {ring} {
+    variable nx
+    variable ny
+
+    set seen [lrepeat [expr {$nx * $ny}] 0]
+    foreach k $ring {lset seen $k 2}
+    set queue {}
+    for {set i 0} {$i < $nx} {incr i} {
+        lappend queue [expr {$i * $ny}] [expr {$i * $ny + $ny - 1}]
+    }
+    for {set j 1} {$j < $ny - 1} {incr j} {
+        lappend queue $j [expr {($nx - 1) * $ny + $j}]
+    }
+    foreach k $queue {lset seen $k 1}
+
+    for {set head 0} {$head < [llength $queue]} {incr head} {
+        foreach next [guardring::neighbours [lindex $queue $head]] {
+            if {[lindex $seen $next] == 0} {
+                lset seen $next 1
+                lappend queue $next
+            }
+        }
+    }
+    set flags {}
+    foreach value $seen {lappend flags [expr {$value == 1}]}
+    return $flags
+}
+
+# Split the ring into connected pieces and pick a probe cell on the outer edge of each
+#   A piece with no outer edge lies inside the enclosed region (a tap strip
+#   between the devices) and is not part of the ring, so it gets no probe.
+#   Returns {probes enclosed}.
+proc guardring::pieces {ring outside} {
+    set member [dict create]
+    foreach k $ring {dict set member $k 1}
+    set done [dict create]
+    set probes {}
+    set enclosed 0
+
+    foreach start [lsort -integer $ring] {
+        if {[dict exists $done $start]} continue
+        dict set done $start 1
+        set piece [list $start]
+        for {set head 0} {$head < [llength $piece]} {incr head} {
+            foreach next [guardring::neighbours [lindex $piece $head]] {
+                if {[dict exists $member $next] && ![dict exists $done $next]} {
+                    dict set done $next 1
+                    lappend piece $next
+                }
+            }
+        }
+
+        # Take the first cell of the piece that borders the outside
+        set probe {}
+        foreach k [lsort -integer $piece] {
+            foreach next [guardring::neighbours $k] {
+                if {[lindex $outside $next]} {
+                    set probe $k
+                    break
+                }
+            }
+            if {$probe ne ""} break
+        }
+        if {$probe eq ""} {
+            incr enclosed
+        } else {
+            lappend probes $probe
+        }
+    }
+    return [list $probes $enclosed]
+}
+
 # Find the bounding box of a set of cells in layout units
 proc guardring::extent {list} {
     variable xs
@@ -309,7 +441,8 @@ proc guardring::main {} {
     }
 
     # Read the layout and flatten it
-    guardring::magic gds read $gds
+    guardring::walk_gds $gds
+    guardring::read_gds $gds
     if {[guardring::magic cellname list exists $cell] eq "0"} {
         error "cell $cell is not in $gds"
     }
@@ -359,6 +492,10 @@ proc guardring::main {} {
 
     # Flood out from the transistors to the first ring
     lassign [guardring::flood] flooded bounding escaped
+    if {$escaped && [llength $bounding] == 0} {
+        puts "guardring: the flood from the transistors meets no tap"
+        return [list "no tap ring at all around the transistors"]
+    }
     if {$escaped} {
         puts "guardring: no ring closes around the transistors"
         return [list "no closed tap ring encloses the transistors"]
@@ -401,29 +538,36 @@ proc guardring::main {} {
             [expr {100 * $share}] [expr {100 * $least_share}]]
     }
 
-    # Ask Magic for the net at a ring cell, a contact if there is one
-    set probe [lindex $ring 0]
-    foreach k $ring {
-        if {[lindex $cells $k] & $CONTACT} {
-            set probe $k
-            break
+    # Ask Magic for the net of every ring piece, at a cell on its outer edge
+    #   An inner tap strip joined to the ring is part of its piece, but a probe
+    #   inside the enclosed region could read a strip in a well of its own.
+    lassign [guardring::pieces $ring [guardring::outside $ring]] probes enclosed
+    puts "guardring: ring pieces on the outer edge [llength $probes],\
+        enclosed tap pieces not read $enclosed"
+    if {[llength $probes] == 0} {
+        error "no ring cell borders the outside of the ring"
+    }
+    foreach probe $probes {
+        set i [expr {$probe / $ny}]
+        set j [expr {$probe % $ny}]
+        set px1 [lindex $xs $i]
+        set py1 [lindex $ys $j]
+        set px2 [lindex $xs [expr {$i + 1}]]
+        set py2 [lindex $ys [expr {$j + 1}]]
+        set where "([guardring::um [expr {($px1 + $px2) / 2.0}]], [guardring::um [expr {($py1 + $py2) / 2.0}]]) um"
+        guardring::magic box values $px1 $py1 $px2 $py2
+        guardring::magic select clear
+        guardring::magic select area [join $ntap ,]
+        set found [guardring::magic getnode]
+        guardring::magic select clear
+        if {[llength $found] != 1} {
+            error "Magic gave no single net for the ring at $where (got '$found')"
         }
-    }
-    set i [expr {$probe / $ny}]
-    set j [expr {$probe % $ny}]
-    guardring::magic box values [lindex $xs $i] [lindex $ys $j] \
-        [lindex $xs [expr {$i + 1}]] [lindex $ys [expr {$j + 1}]]
-    guardring::magic select clear
-    guardring::magic select area [join $ntap ,]
-    set found [guardring::magic getnode]
-    guardring::magic select clear
-    if {[llength $found] != 1} {
-        error "Magic gave no single net for the ring (got '$found')"
-    }
-    set found [lindex $found 0]
-    puts "guardring: ring net $found, expected $net"
-    if {$found ne $net} {
-        lappend failures "ring is on net $found, not $net"
+        set found [lindex $found 0]
+        puts "guardring: ring piece at $where on net $found, expected $net"
+        if {$found ne $net} {
+            lappend failures "ring is on net $found, not $net, at $where"
+        }
     }
     return $failures
 }

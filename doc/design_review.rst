@@ -56,8 +56,8 @@ Where that test or run is not built yet, the table names what is planned, so you
        the gain never falls by 3 dB down to 1 uHz. The step bench runs for a fixed time and gmin stays at 1e-15
        or less.
      - ``gmin=1e-15`` is in the ``[spice]`` options of every configuration. ``tests/test_primitive_benches.py``
-       keeps the gmin case: the drawn element reads about 500 Tohm at tt, 27 C with gmin at 1e-15 S and about
-       2 Tohm with ngspice's default. The pseudores bench reads 2.18 Tohm at fs, 70 C, its lowest corner.
+       reads the drawn element at tt, 27 C with gmin at 1e-18, 1e-15 and 1e-12 S (675, 505 and 2.0 Tohm) and
+       holds the last two to the channel in parallel with half of gmin. The pseudores bench reads 2.18 Tohm at fs, 70 C, its lowest corner.
        The ac bench from 1 uHz with its tests on a 10 mHz band-pass fixture and a flat attenuator, and the
        ``f_hp`` row, are not built yet.
    * - 5
@@ -75,7 +75,7 @@ Where that test or run is not built yet, the table names what is planned, so you
      - medium
      - None that the noise row can catch, because the fault barely moves the noise. The pair is sized on its
        own merits, and the sizing script prints the fault case's noise beside the design's.
-     - ``make sizing`` prints the fault case beside the design at ss, 70 C: 6.71 uVrms against 6.45 uVrms
+     - ``make sizing`` prints the fault case beside the design at ss, 70 C: 6.79 uVrms against 6.54 uVrms, and the note beside them is computed against the 10 uVrms row
        without the Req term (``doc/sizing.rst``). The fault entry in ``tests/faults/``, run in CI and
        expected to be missed with its line in ``signoff/pending``, is not built yet.
    * - 7
@@ -87,14 +87,16 @@ Where that test or run is not built yet, the table names what is planned, so you
      - Planned: the ``gate_stress`` and ``drain_stress`` rows of the pump bench, taken over the whole transient
        from power-up. Not built yet.
    * - 8
-     - With the n-well ring deleted, the substrate ring still closes around the input pair. A check that asks
+     - With the n-tap ring deleted, the substrate ring still closes around the input pair. A check that asks
        only for a closed ring passes the fault.
      - medium
-     - The innermost ring around the pair must be a closed, contacted n-tap ring on VDD.
+     - The innermost ring around the pair must be a closed, contacted n-tap ring on B, the pair's body port,
+       which A1 ties to VDD.
      - ``check/guardring.tcl`` requires the innermost ring to be a closed n-tap ring, contacted on all four
-       sides and on the body net. ``tests/test_guardring.py`` holds the case of this finding (n-well ring
-       removed, substrate ring kept), which fails, among other cases. The ``ring_deleted`` fault of
-       ``signoff/primitives.toml`` removes the ring from nap_pair and is caught by ``make check-rings``.
+       sides, with every connected piece on the body net. ``tests/test_guardring.py`` holds the case of this
+       finding (n-tap ring removed, substrate ring kept), which fails, among other cases. The ``ring_deleted``
+       fault of ``signoff/primitives.toml`` removes the n-tap ring from nap_pair and is caught by
+       ``make check-rings``.
    * - 9
      - Each ngspice start spends about 7 s loading the kit's models, and the locked rows and faults need some
        270 starts. That is about 33 minutes on one core before DRC, LVS, extraction and the transients.
@@ -129,6 +131,76 @@ Cases found later by reading the plan are entered below in the same way as the t
        ``signoff run signoff/primitives.toml``). The
        project's row ``pseudores_recovery`` holds that current to at least 0.1 pA at every corner. The block
        configuration holds its own rows ``step_recovery`` and ``power_up``, each at most 1 s at every corner.
-     - ``tests/test_primitive_benches.py`` runs both elements and the gate-to-outer one fails the recovery
-       limit. The ``step_recovery`` and ``power_up`` rows are in ``signoff/pending`` until the block and its
-       step and power-up benches exist, so they are not built yet.
+     - ``tests/test_primitive_benches.py`` runs both elements at tt, 27 C. The gate-to-outer element passes
+       0.0009 pA at 1 V against 6.1 pA for the drawn one, and the test holds it under a thousandth of the
+       drawn element. The ``pseudores_recovery`` row judges the drawn element at every corner. The
+       ``step_recovery`` and ``power_up`` rows are in ``signoff/pending`` until the block and its step and
+       power-up benches exist, so they are not built yet.
+
+Review of the landed primitives
+-------------------------------
+
+The landed benches, the ring check and the sizing script were read in full, and the worst cases that could be
+found were run on copies. Each case below passed where it should fail, or left a figure untested. Each is now a
+case in ``tests/cases/`` or in the test that builds it, and every test holds the figure to the hand value of its
+case. The real cells read as before: pair sigma 0.827 mV over 30 samples at tt, 27 C, 2.18 Tohm at fs, 70 C, and
+mirror errors of 0.17 % and 0.64 % at ff, 70 C (``signoff sim`` on each bench).
+
+.. list-table:: Repairs after the review of the landed primitives
+   :header-rows: 1
+   :widths: 32 32 36
+
+   * - Case
+     - Fix
+     - Covered by
+   * - A pair with no device (1 Gohm from S to B) or with its gates and drains exchanged printed
+       ``vos_mv = 0`` with no error, so every sample read 0 mV and the sigma row passed. A pair that lost
+       0.62 uA of its tail also printed its offset.
+     - The pair bench stops with an ngspice error unless both drain currents are at least a quarter of the
+       tail (0.3 uA). The stop at the loop's bound (400 mV) stays behind it.
+     - ``tests/test_primitive_benches.py``: pair_no_devices, pair_ports_swapped, pair_open_device,
+       pair_open_first and pair_leak_past stop with no figure. pair_leak_inside reads 1 mV at 0.31 uA a
+       side, and pair_offset_390mv reads 389.48 mV. pair_offset_410mv stops at the bound. A pair with its
+       drains exchanged reads its true offset (pair_drains_swapped, 1 mV), because the balance point is the same.
+   * - With one pseudo-resistor open, ``r_tohm`` and ``cf_ff`` printed the other element's value.
+     - Every figure starts at a value that fails its row (0 Tohm, 1e6 fF, 0 pA). An element's own figures
+       are set only when it passes in-phase current at 1 mHz, and the worst of the pair only when both do.
+       The bench names the element that can't be read.
+     - pseudores_open and pseudores_p_open: ``r_tohm``, ``cf_ff`` and ``i_1v_min_pa`` must be absent or at
+       their start values, and the element that is read keeps its own 1 Tohm and 0.3 fF.
+   * - The smallest current at 1 V was tested only on linear elements, whose two signs are equal.
+     - None needed. The bench already takes the minimum of all four ends.
+     - pseudores_p_weak_plus, pseudores_p_weak_minus, pseudores_n_weak_plus and pseudores_n_weak_minus put
+       0.08 pA at each of the four ends in turn, with 0.125 pA at the opposite sign of the other element.
+   * - A missing cell, and an NMOS mirror with no output device, had no case.
+     - None needed. ngspice stops on the unknown subcircuit before any figure is printed. An open mirror
+       output reads 100 %, which fails its row, because a bench prints a number whenever the circuit runs.
+     - pair_wrong_cell, mirror_wrong_cell, mirror_n_wrong_cell and pseudores_wrong_cell give an error and
+       no figure. mirror_open and mirror_n_open read 100 %.
+   * - Tests compared figures with the specification's limits, which is the sign-off's task.
+     - Tests compare with the hand value of each case. The inside and past cases are placed either side
+       of the limit by construction.
+     - ``tests/test_primitive_benches.py`` and ``tests/test_caps_bench.py``.
+   * - On the built nap_pair the ring check read the net on a tap strip inside the enclosed region, at
+       (32.82, 3.39) um. A ring on another net, in its own well, around strips on B would pass.
+     - The net of every connected piece of the innermost ring is read at a cell on the ring's outer edge.
+       A GDS that is cut, has bytes after ENDLIB or makes Magic report a read error stops the check.
+     - ``tests/test_guardring.py``: a ring on VDD around strips on B fails and the same on B passes, a ring
+       in two pieces with one on VDD fails in both orders, a layout with no ring fails with its own message,
+       and three damaged copies of a good layout exit 2.
+   * - A device table with inf in a noise column gave a report with "inf uVrms" and exit 0. The front-end
+       noise routine, which picks the input pair, had no hand test, so a factor of 2 in it passed every test.
+       The note on the quarter-width fault was a fixed string.
+     - The sizing script refuses every value that is not a finite number. The noise routine is tested
+       against a hand sum and against the 1/100 of Zhao et al., equation (10). The fault note is computed from
+       the two figures against the 10 uVrms row.
+     - ``tests/test_sizing.py``: the inf and nan tables stop the script with exit 2, the noise routine
+       matches a hand sum of 7.061 uVrms term by term, and the fault note is tested in each outcome, just past
+       and just inside the row. ``make sizing`` prints 6.79 uVrms for the fault against 6.54 uVrms for the design.
+   * - A2's unity-gain crossing left out C2 in series with C1 + Cin2, Cin2 was taken equal to A1's Cin1, and
+       the headroom rows took 4 UT for every saturated device.
+     - The sizing script picks A2's own pair, adds the series load, and takes saturation voltages from
+       single-device runs of the 4/4 um units.
+     - ``tests/test_sizing.py`` compares the crossing with a nodal solution and the saturation voltage with a
+       second reading of the same unit. The noise of A2's plain sinks is counted as white noise only, which
+       a single-device run shows to be low, and that test stays as a listed miss.

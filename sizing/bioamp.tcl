@@ -37,7 +37,9 @@ namespace eval sizing {
     variable ibias 100e-9
     variable slope 1.3
     variable a2_load 1e-12
+    variable a2_raise_max 0.1e-6
     variable fold_cap 30e-15
+    variable unit {4 4}
     variable worst_hot 343.15
     variable worst_cold 273.15
     variable worst_supply 3.0
@@ -47,10 +49,18 @@ namespace eval sizing {
 }
 
 # Input checks
-proc sizing::positive {name value} {
+proc sizing::finite {name value} {
     if {![string is double -strict $value]} {
         error "$name '$value' is not a number"
     }
+    if {[catch {expr {double($value)}} number] || abs($number) > 1.7976931348623157e308} {
+        error "$name '$value' is not a finite number"
+    }
+    return $number
+}
+
+proc sizing::positive {name value} {
+    set value [sizing::finite $name $value]
     if {$value <= 0} {
         error "$name must be positive, not $value"
     }
@@ -58,9 +68,7 @@ proc sizing::positive {name value} {
 }
 
 proc sizing::not_negative {name value} {
-    if {![string is double -strict $value]} {
-        error "$name '$value' is not a number"
-    }
+    set value [sizing::finite $name $value]
     if {$value < 0} {
         error "$name must not be negative, not $value"
     }
@@ -225,7 +233,8 @@ proc sizing::greatest {items key} {
 }
 
 # Read the device table that make sizing writes from sizing/device.sp
-#   Returns a dict W,L -> {hot {rows} cold {rows}}, each row a list of numbers
+#   Returns a dict with devices (W,L -> rows hot or cold, each a list of numbers)
+#   and saturation (TYPE,W,L -> rows of current, gate voltage and saturation voltage)
 proc sizing::read_devices {path} {
     if {![file readable $path]} {
         error "no device table at $path (run make sizing)"
@@ -234,43 +243,64 @@ proc sizing::read_devices {path} {
     set lines [split [read $file] \n]
     close $file
     set devices [dict create]
+    set saturation [dict create]
     set number 0
     foreach line $lines {
         incr number
         if {[string trim $line] eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
         set kind [lindex $fields 0]
+
+        # Read a saturation row of a mirror or cascode unit
+        if {$kind eq "cold" && [lindex $fields 1] eq "sat"} {
+            if {[llength $fields] != 8 || [lindex $fields 2] ni {pfet nfet}} {
+                error "$path:$number: unreadable line: $line"
+            }
+            set values [sizing::numbers $path $number [lrange $fields 3 end]]
+            set key [format "%s,%g,%g" [lindex $fields 2] [lindex $values 0] [lindex $values 1]]
+            dict lappend saturation $key [lrange $values 2 end]
+            continue
+        }
+
+        # Read a row of an input pair candidate
         set widths {hot 10 cold 5}
         if {![dict exists $widths $kind] || [llength $fields] != [dict get $widths $kind]} {
             error "$path:$number: unreadable line: $line"
         }
-        set values {}
-        foreach field [lrange $fields 1 end] {
-            set value [sizing::spice_number $field]
-            if {$value eq ""} {
-                error "$path:$number: '$field' is not a number"
-            }
-            lappend values $value
-        }
+        set values [sizing::numbers $path $number [lrange $fields 1 end]]
         set key [format "%g,%g" [lindex $values 0] [lindex $values 1]]
         dict lappend devices $key [concat $kind [lrange $values 2 end]]
     }
     if {[dict size $devices] == 0} {
         error "$path holds no devices"
     }
-    return $devices
+    return [dict create devices $devices saturation $saturation]
 }
 
-# Number with an optional SPICE scale suffix
+# Convert the fields of one line, stopping at the first that is not a finite number
+proc sizing::numbers {path number fields} {
+    set values {}
+    foreach field $fields {
+        set value [sizing::spice_number $field]
+        if {$value eq ""} {
+            error "$path:$number: '$field' is not a finite number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Finite number with an optional SPICE scale suffix, or an empty string
 proc sizing::spice_number {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
-    if {[string is double -strict $text]} {
-        return [expr {double($text)}]
+    set scales {"" 1.0 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)([fpnumk]?)$} $text -> mantissa suffix]} {
+        return ""
     }
-    if {[regexp {^([-+0-9.eE]+)([fpnumk])$} $text -> mantissa suffix] && [string is double -strict $mantissa]} {
-        return [expr {$mantissa * [dict get $scales $suffix]}]
+    set value [expr {double($mantissa) * [dict get $scales $suffix]}]
+    if {abs($value) > 1.7976931348623157e308} {
+        return ""
     }
-    return ""
+    return $value
 }
 
 # Linear interpolation of column in rows sorted by column at
@@ -328,7 +358,9 @@ proc sizing::candidate {w l rows {id {}}} {
             set gm_target [expr {$gm_margin * [sizing::gm_floor $f_lp_min $cl $am $c3 $c4 $cin]}]
             set id [sizing::interpolate $hot 2 0 $gm_target]
             if {$id eq ""} {
-                return [dict create w $w l $l feasible 0 gm_target $gm_target]
+                set id_max [lindex [lindex [lsort -real -index 0 $hot] end] 0]
+                return [dict create w $w l $l feasible 0 gm_target $gm_target id_max $id_max \
+                    reason "gm floor not reached in the table"]
             }
             set cin [sizing::interpolate $hot 0 3 $id]
         }
@@ -336,7 +368,7 @@ proc sizing::candidate {w l rows {id {}}} {
     set gm [sizing::interpolate $hot 0 2 $id]
     set cin [sizing::interpolate $hot 0 3 $id]
     if {$gm eq "" || $cin eq ""} {
-        return [dict create w $w l $l feasible 0 gm_target 0]
+        return [dict create w $w l $l feasible 0 gm_target 0 id_max 0 reason "current outside the table"]
     }
     set vsg_cold [expr {$worst_supply - [sizing::interpolate $cold 0 1 $id]}]
     set device_noise [sizing::interpolate $hot 0 6 $id]
@@ -346,34 +378,163 @@ proc sizing::candidate {w l rows {id {}}} {
         device_noise $device_noise vsg_cold $vsg_cold offset [sizing::offset_sigma $w $l]]
 }
 
-# Input noise of the front end, without Req, at the hot corner
-#   A1: both input devices, the degenerated sinks and the folded loads
-#   A2: the same noise scaled by its lower current, through its noise gain
-proc sizing::front_noise {pair} {
+# Input noise of one amplifier from 10 Hz to 10 kHz at the hot corner
+#   Both input devices, the two sinks (degenerated in A1, plain in A2) and the two folded loads
+proc sizing::input_noise {id gm device_noise degenerated} {
     variable boltzmann
     variable charge
+    variable band
+    variable fold_fraction
+    variable degeneration
+    variable worst_hot
+    sizing::positive current $id
+    sizing::positive gm $gm
+    sizing::not_negative "device noise" $device_noise
+    lassign $band f1 f2
+    set width [expr {$f2 - $f1}]
+    set fold [expr {$fold_fraction * $id}]
+    set sink_current [expr {$id + $fold}]
+
+    # Take the sink current noise, white only
+    # A degenerated sink leaves the 4kT/R of its resistor, a plain one the shot noise of weak inversion.
+    if {$degenerated} {
+        set sink_density [expr {4.0 * $boltzmann * $worst_hot * $sink_current / $degeneration}]
+    } else {
+        set sink_density [expr {2.0 * $charge * $sink_current}]
+    }
+
+    # Sum the powers at the input
+    set pair [expr {2.0 * $device_noise * $device_noise}]
+    set sinks [expr {2.0 * $sink_density * $width / ($gm * $gm)}]
+    set loads [expr {2.0 * 2.0 * $charge * $fold * $width / ($gm * $gm)}]
+    return [dict create pair [expr {sqrt($pair)}] mirrors [expr {sqrt($sinks + $loads)}] \
+        total [expr {sqrt($pair + $sinks + $loads)}]]
+}
+
+# Input noise of the front end without Req, Zhao et al. equation (9)
+#   pair: A1's input device (id, gm, device_noise, cin); a2: A2's input device, the same keys
+proc sizing::front_noise {pair a2} {
     variable c1
     variable c2
     variable c3
     variable c4
-    variable band
-    variable fold_fraction
-    variable degeneration
-    variable a2_fraction
-    variable worst_hot
-    lassign $band f1 f2
-    set id [dict get $pair id]
-    set gm [dict get $pair gm]
-    set fold [expr {$fold_fraction * $id}]
-    set sink_r [expr {$degeneration / ($id + $fold)}]
-    set sinks [expr {2.0 * 4.0 * $boltzmann * $worst_hot / $sink_r / ($gm * $gm) * ($f2 - $f1)}]
-    set loads [expr {2.0 * 2.0 * $charge * $fold / ($gm * $gm) * ($f2 - $f1)}]
-    set a1 [expr {2.0 * pow([dict get $pair device_noise], 2) + $sinks + $loads}]
-    set a2 [expr {$a1 / $a2_fraction}]
+    set a1_noise [sizing::input_noise [dict get $pair id] [dict get $pair gm] [dict get $pair device_noise] 1]
+    set a2_noise [sizing::input_noise [dict get $a2 id] [dict get $a2 gm] [dict get $a2 device_noise] 0]
     set gain1 [sizing::noise_gain1 $c3 $c4 [dict get $pair cin]]
-    set gain2 [sizing::noise_gain2 $c1 $c2 $c3 $c4 [dict get $pair cin]]
-    return [dict create a1 [expr {sqrt($a1)}] a2 [expr {sqrt($a2)}] gain1 $gain1 gain2 $gain2 \
-        total [expr {sqrt($gain1 * $gain1 * $a1 + $gain2 * $gain2 * $a2)}]]
+    set gain2 [sizing::noise_gain2 $c1 $c2 $c3 $c4 [dict get $a2 cin]]
+    set a1_term [expr {$gain1 * [dict get $a1_noise total]}]
+    set a2_term [expr {$gain2 * [dict get $a2_noise total]}]
+    set a2_pair_term [expr {$gain2 * [dict get $a2_noise pair]}]
+    set total [expr {sqrt($a1_term * $a1_term + $a2_term * $a2_term)}]
+    return [dict create a1 [dict get $a1_noise total] a2 [dict get $a2_noise total] \
+        a2_pair [dict get $a2_noise pair] gain1 $gain1 gain2 $gain2 \
+        a1_term $a1_term a2_term $a2_term total $total \
+        raise [sizing::raise $total $a2_pair_term] raise_a2 [sizing::raise $total $a2_term]]
+}
+
+# Rise of a quadrature sum above what it is without one of its terms
+proc sizing::raise {total term} {
+    sizing::not_negative total $total
+    sizing::not_negative term $term
+    if {$term > $total} {
+        error "a term of $term exceeds its sum $total"
+    }
+    return [expr {$total - sqrt($total * $total - $term * $term)}]
+}
+
+# A2 input pair candidates at A2's current, from the same single-device runs
+proc sizing::a2_candidates {devices id} {
+    sizing::positive "A2 current" $id
+    set candidates {}
+    dict for {key rows} $devices {
+        lassign [split $key ,] w l
+        if {$l < 2.0} continue
+        set hot {}
+        foreach row $rows {
+            if {[lindex $row 0] eq "hot"} {
+                lappend hot [lrange $row 1 end]
+            }
+        }
+        if {[llength $hot] < 2} continue
+        set gm [sizing::interpolate $hot 0 2 $id]
+        set cin [sizing::interpolate $hot 0 3 $id]
+        set device_noise [sizing::interpolate $hot 0 6 $id]
+        if {$gm eq "" || $cin eq "" || $device_noise eq ""} continue
+        lappend candidates [dict create w $w l $l id $id gm $gm cin $cin device_noise $device_noise]
+    }
+    return $candidates
+}
+
+# A2 pair with the least Cin2 whose own noise raises the front end by at most a2_raise_max
+#   Returns the candidate with its noise, or an empty string when none fits
+proc sizing::choose_a2 {pair candidates} {
+    variable a2_raise_max
+    set fitting {}
+    foreach candidate $candidates {
+        set noise [sizing::front_noise $pair $candidate]
+        dict set candidate noise $noise
+        dict set candidate raise [dict get $noise raise]
+        if {[dict get $noise raise] <= $a2_raise_max} {
+            lappend fitting $candidate
+        }
+    }
+    if {[llength $fitting] == 0} {
+        return ""
+    }
+    return [sizing::least $fitting cin]
+}
+
+# Note on the quarter-width fault against the noise row, all figures without Req
+proc sizing::fault_note {design fault limit} {
+    sizing::positive design $design
+    sizing::positive fault $fault
+    sizing::positive limit $limit
+    set row [format "%g uVrms row" [expr {$limit * 1e6}]]
+    if {$design > $limit} {
+        return "the design is over the $row as well"
+    }
+    if {$fault > $limit} {
+        return "over the $row, so the row catches the fault"
+    }
+    if {$fault <= $design} {
+        return "no noisier than the design, so the row can't catch it"
+    }
+    set low [expr {sqrt($limit * $limit - $fault * $fault) * 1e6}]
+    set high [expr {sqrt($limit * $limit - $design * $design) * 1e6}]
+    return [format "both under the %s, so the row catches the fault only with a Req term from %.2f to %.2f uVrms" $row $low $high]
+}
+
+# Unity-gain crossing of A2 in its feedback network
+#   Its output carries the load, C4 and C2 in series with C1 + Cin2.
+proc sizing::a2_crossing {gm cin2} {
+    variable c1
+    variable c2
+    variable c4
+    variable a2_load
+    variable pi
+    sizing::positive gm $gm
+    sizing::not_negative Cin2 $cin2
+    set beta [expr {$c2 / ($c1 + $c2 + $cin2)}]
+    set series [expr {$c2 * ($c1 + $cin2) / ($c1 + $c2 + $cin2)}]
+    set load [expr {$a2_load + $c4 + $series}]
+    return [dict create beta $beta series $series load $load crossing [expr {$beta * $gm / (2.0 * $pi * $load)}]]
+}
+
+# Saturation voltage and gate voltage of a unit at a current, from the cold rows
+proc sizing::saturation {table type current} {
+    variable unit
+    lassign $unit w l
+    set key [format "%s,%g,%g" $type $w $l]
+    set rows [dict get $table saturation]
+    if {![dict exists $rows $key] || [llength [dict get $rows $key]] < 2} {
+        error "the device table holds no saturation rows for $type $w/$l um"
+    }
+    set vsat [sizing::interpolate [dict get $rows $key] 0 2 $current]
+    set vgs [sizing::interpolate [dict get $rows $key] 0 1 $current]
+    if {$vsat eq "" || $vgs eq ""} {
+        error [format "%s %g/%g um at %.3g uA lies outside its saturation rows" $type $w $l [expr {$current * 1e6}]]
+    }
+    return [dict create vsat $vsat vgs $vgs]
 }
 
 # Format helpers
@@ -381,7 +542,7 @@ proc sizing::row {label value {note ""}} {
     return [list $label $value $note]
 }
 
-proc sizing::report {devices} {
+proc sizing::report {table} {
     variable c1
     variable c2
     variable c3
@@ -396,6 +557,7 @@ proc sizing::report {devices} {
     variable fold_fraction
     variable degeneration
     variable a2_fraction
+    variable a2_raise_max
     variable bias_branches
     variable ibias
     variable supply_max
@@ -408,9 +570,11 @@ proc sizing::report {devices} {
     variable charge
     variable a2_load
     variable fold_cap
+    variable unit
     variable pi
     variable band
 
+    set devices [dict get $table devices]
     set rows {}
     set am [sizing::gain_ideal $c1 $c2 $c3 $c4]
 
@@ -425,13 +589,25 @@ proc sizing::report {devices} {
     set av1_3 [sizing::av1_floor 0.95 $c1 $c2 $c3 $c4 0.3e-12]
     lappend rows [sizing::row "A1 gain for alpha = 0.95, Cin1 = 0.3 pF" [format "%.0f (%.2f dB)" $av1_3 [sizing::db $av1_3]]]
 
-    # Input pair candidates at the hot slow corner
+    # Input pair candidates at the hot slow corner, each with its own A2 pair
     set candidates {}
     dict for {key device_rows} $devices {
         lassign [split $key ,] w l
         set pair [sizing::candidate $w $l $device_rows]
         if {[dict get $pair feasible]} {
-            dict set pair noise [dict get [sizing::front_noise $pair] total]
+            set a2_id [expr {$a2_fraction * [dict get $pair id]}]
+            set a2_list [sizing::a2_candidates $devices $a2_id]
+            set a2 [sizing::choose_a2 $pair $a2_list]
+            if {[llength $a2_list] == 0} {
+                dict set pair feasible 0
+                dict set pair reason "A2 current outside the table"
+            } elseif {$a2 eq ""} {
+                dict set pair feasible 0
+                dict set pair reason [format "no A2 pair within %.1f uVrms" [expr {$a2_raise_max * 1e6}]]
+            } else {
+                dict set pair a2 $a2
+                dict set pair noise [dict get $a2 noise total]
+            }
         }
         lappend candidates $pair
     }
@@ -443,14 +619,15 @@ proc sizing::report {devices} {
         }
     }
     if {[llength $eligible] == 0} {
-        error "no candidate meets the gm floor and the offset limit"
+        error "no candidate meets the gm floor, the offset limit and the A2 rule"
     }
     set pair [sizing::least $eligible noise]
     set w [dict get $pair w]
     set l [dict get $pair l]
     set id [dict get $pair id]
     set cin [dict get $pair cin]
-    set noise [sizing::front_noise $pair]
+    set a2 [dict get $pair a2]
+    set noise [dict get $a2 noise]
 
     lappend rows [sizing::row "A1 load CL (output load, C1, A1 output)" [format "%.2f pF" [expr {[dict get $pair cl] * 1e12}]]]
     lappend rows [sizing::row "gm1 floor at Cin1 of the chosen pair" [format "%.2f uS" [expr {[sizing::gm_floor $f_lp_min [dict get $pair cl] $am $c3 $c4 $cin] * 1e6}]] "10 % margin on top"]
@@ -463,13 +640,26 @@ proc sizing::report {devices} {
     lappend rows [sizing::row "Low-pass corner, Zhao et al. equation (8)" [format "%.0f Hz" $f_lp_paper] "leaves out the noise gain"]
     lappend rows [sizing::row "Low-pass corner, with the noise gain" [format "%.0f Hz" [dict get $pair f_lp]] "used for sizing"]
 
-    # Noise
+    # Noise of A1
     lappend rows [sizing::row "Device noise at 10 Hz and 1 kHz" [format "%.0f and %.1f nV/rtHz" [expr {[dict get $pair vn10] * 1e9}] [expr {[dict get $pair vn1k] * 1e9}]]]
     lappend rows [sizing::row "A1 input noise Vn1, 10 Hz to 10 kHz" [format "%.2f uVrms" [expr {[dict get $noise a1] * 1e6}]] "pair, degenerated sinks, folded loads"]
     lappend rows [sizing::row "Noise gain of A1 (C3 + C4 + Cin1)/C3" [format "%.3f" [dict get $noise gain1]]]
-    lappend rows [sizing::row "Noise gain of A2 (C1 + C2 + Cin2) C4/(C2 C3)" [format "%.4f" [dict get $noise gain2]] "Cin2 taken equal to Cin1"]
+
+    # Noise of A2 and its own input pair
+    lappend rows [sizing::row "A2 input pair, W/L" [format "%g/%g um" [dict get $a2 w] [dict get $a2 l]] \
+        [format "least Cin2 whose pair raises the noise without Req by at most %.1f uVrms" [expr {$a2_raise_max * 1e6}]]]
+    lappend rows [sizing::row "A2 input device current and gm, ss 70 C" [format "%.3f uA, %.2f uS" [expr {[dict get $a2 id] * 1e6}] [expr {[dict get $a2 gm] * 1e6}]] "a fifth of the A1 device current"]
+    lappend rows [sizing::row "Cin2 (gate capacitance of one A2 device)" [format "%.3f pF" [expr {[dict get $a2 cin] * 1e12}]]]
+    lappend rows [sizing::row "A2 input noise Vn2, 10 Hz to 10 kHz" [format "%.2f uVrms (pair %.2f)" [expr {[dict get $noise a2] * 1e6}] [expr {[dict get $noise a2_pair] * 1e6}]] \
+        "pair, plain sinks, folded loads, mirrors white only"]
+    lappend rows [sizing::row "Noise gain of A2 (C1 + C2 + Cin2) C4/(C2 C3)" [format "%.4f" [dict get $noise gain2]] "Cin2 of the A2 pair"]
+    lappend rows [sizing::row "Rise of the noise without Req, A2 pair and all of A2" \
+        [format "%.3f and %.3f uVrms" [expr {[dict get $noise raise] * 1e6}] [expr {[dict get $noise raise_a2] * 1e6}]] \
+        [format "the pair is held to %.1f uVrms" [expr {$a2_raise_max * 1e6}]]]
     set example [expr {pow([sizing::noise_gain2 0.1 1.0 1.0 0.1 0.2] / [sizing::noise_gain1 1.0 0.1 0.2], 2)}]
     lappend rows [sizing::row "Equation (10) example, A2 term over A1 term" [format "%.4f" $example] "Zhao et al. give 1/100"]
+
+    # Front end with the Req term
     lappend rows [sizing::row "Front-end noise without Req" [format "%.2f uVrms" [expr {[dict get $noise total] * 1e6}]]]
     lassign $band f1 f2
     foreach req {0.2e12 1e12 11e12} {
@@ -480,15 +670,15 @@ proc sizing::report {devices} {
             [expr {$total > $noise_max ? "over the 10 uVrms row" : ""}]]
     }
 
-    # Quarter-width fault at the same current
+    # Quarter-width fault at the same current, with the design's A2
     set fault_key [format "%g,%g" [expr {$w / 4.0}] $l]
     if {[dict exists $devices $fault_key]} {
         set fault [sizing::candidate [expr {$w / 4.0}] $l [dict get $devices $fault_key] $id]
         if {[dict get $fault feasible]} {
-            set fault_noise [sizing::front_noise $fault]
+            set fault_noise [dict get [sizing::front_noise $fault $a2] total]
             lappend rows [sizing::row "Quarter-width pair fault, noise without Req" \
-                [format "%.2f uVrms (design %.2f)" [expr {[dict get $fault_noise total] * 1e6}] [expr {[dict get $noise total] * 1e6}]] \
-                "same current, so the row can't tell them apart"]
+                [format "%.2f uVrms (design %.2f)" [expr {$fault_noise * 1e6}] [expr {[dict get $noise total] * 1e6}]] \
+                [sizing::fault_note [dict get $noise total] $fault_noise $noise_max]]
         } else {
             lappend rows [sizing::row "Quarter-width pair fault" "outside the table"]
         }
@@ -509,17 +699,29 @@ proc sizing::report {devices} {
     lappend rows [sizing::row "IBIAS and three mirror branches" [format "%.2f uA" [expr {$bias_current * 1e6}]]]
     lappend rows [sizing::row "Supply current" [format "%.2f uA of 4 uA" [expr {$total_current * 1e6}]]]
 
-    # Headroom at ss, 0 C, 3.0 V
-    set ut_cold [expr {$boltzmann * $worst_cold / $charge}]
-    set saturation [expr {4.0 * $ut_cold}]
+    # Headroom at ss, 0 C, 3.0 V, from the 4/4 um units
+    set unit_name [format "%g/%g um" {*}$unit]
+    set mirror [sizing::saturation $table pfet $ibias]
+    set sink [sizing::saturation $table nfet [expr {$id + $fold}]]
+    set cascode_n [sizing::saturation $table nfet $fold]
+    set cascode_p [sizing::saturation $table pfet $fold]
+    lappend rows [sizing::row "Mirror unit at 100 nA, source-gate and saturation voltage" \
+        [format "%.3f and %.3f V" [dict get $mirror vgs] [dict get $mirror vsat]] "pfet $unit_name, not in weak inversion"]
     set vcm [expr {$worst_supply / 2.0}]
     set vsg [dict get $pair vsg_cold]
     set tail [expr {$worst_supply - $vcm - $vsg}]
+    set tail_need [expr {2.0 * [dict get $mirror vsat]}]
     lappend rows [sizing::row "Input pair source-gate voltage, ss 0 C" [format "%.3f V" $vsg]]
-    lappend rows [sizing::row "Left for the tail source at VCM = 1.5 V" [format "%.3f V" $tail] [format "saturation needs about %.2f V" $saturation]]
-    set bottom [expr {$saturation + $degeneration + $saturation}]
-    lappend rows [sizing::row "Under the output: sink, degeneration, cascode" [format "%.2f + %.2f + %.2f = %.2f V" $saturation $degeneration $saturation $bottom] "of 1.5 V"]
-    lappend rows [sizing::row "Over the output: PMOS cascode load" [format "%.2f + %.2f = %.2f V" $saturation $saturation [expr {2 * $saturation}]] "of 1.5 V"]
+    lappend rows [sizing::row "Left for the tail source at VCM = 1.5 V" [format "%.3f V" $tail] \
+        [format "mirror and cascode units need %.2f + %.2f = %.2f V" [dict get $mirror vsat] [dict get $mirror vsat] $tail_need]]
+    set bottom [expr {[dict get $sink vsat] + $degeneration + [dict get $cascode_n vsat]}]
+    lappend rows [sizing::row "Under the output: sink, degeneration, cascode" \
+        [format "%.2f + %.2f + %.2f = %.2f V" [dict get $sink vsat] $degeneration [dict get $cascode_n vsat] $bottom] \
+        [format "of 1.5 V, nfet %s at %.2f and %.3f uA" $unit_name [expr {($id + $fold) * 1e6}] [expr {$fold * 1e6}]]]
+    set top [expr {2.0 * [dict get $cascode_p vsat]}]
+    lappend rows [sizing::row "Over the output: PMOS cascode load" \
+        [format "%.2f + %.2f = %.2f V" [dict get $cascode_p vsat] [dict get $cascode_p vsat] $top] \
+        [format "of 1.5 V, pfet %s at %.3f uA" $unit_name [expr {$fold * 1e6}]]]
 
     # Req and Cf the corners need
     set req_hp [sizing::req_floor $f_hp_max $c1 $c2 $c4 $cf_design]
@@ -531,7 +733,6 @@ proc sizing::report {devices} {
         {MOS-bipolar 0.42/1} 0.45e-15 {0.98e12 280e12 17000e12}
         {gate to outer 0.42/2} 0.24e-15 {11e12 3300e12 170000e12}
     }
-    set highest {}
     foreach {name cf values} $elements {
         set corners {}
         foreach req $values corner {fs_70 tt_27 ss_0} {
@@ -545,48 +746,69 @@ proc sizing::report {devices} {
     }
 
     # A2 load for its own phase margin
-    set a2_id [expr {$a2_fraction * $id}]
+    set a2_id [dict get $a2 id]
     set ut_hot [expr {$boltzmann * $worst_hot / $charge}]
-    set gm2 [expr {$a2_id / ($slope * $ut_hot)}]
-    set beta [expr {$c2 / ($c1 + $c2 + $cin)}]
-    set crossing [expr {$beta * $gm2 / (2.0 * $pi * ($a2_load + $c4))}]
+    set loop [sizing::a2_crossing [dict get $a2 gm] [dict get $a2 cin]]
+    set crossing [dict get $loop crossing]
     set fold_pole [expr {$fold_fraction * $a2_id / ($slope * $ut_hot) / (2.0 * $pi * $fold_cap)}]
-    lappend rows [sizing::row "A2 input device current and gm, 70 C" [format "%.3f uA, %.2f uS" [expr {$a2_id * 1e6}] [expr {$gm2 * 1e6}]] "weak inversion"]
-    lappend rows [sizing::row "A2 feedback factor C2/(C1 + C2 + Cin2)" [format "%.3f" $beta]]
-    lappend rows [sizing::row "A2 load and unity-gain crossing" [format "%.2f pF, %.0f kHz" [expr {$a2_load * 1e12}] [expr {$crossing / 1e3}]] \
+    lappend rows [sizing::row "A2 feedback factor C2/(C1 + C2 + Cin2)" [format "%.3f" [dict get $loop beta]]]
+    lappend rows [sizing::row "A2 output load: load, C4, C2 in series with C1 + Cin2" \
+        [format "%.2f + %.2f + %.2f = %.2f pF" [expr {$a2_load * 1e12}] [expr {$c4 * 1e12}] [expr {[dict get $loop series] * 1e12}] [expr {[dict get $loop load] * 1e12}]]]
+    lappend rows [sizing::row "A2 unity-gain crossing" [format "%.0f kHz" [expr {$crossing / 1e3}]] \
         [format "%.0f times f_lp" [expr {$crossing / $f_lp_min}]]]
-    lappend rows [sizing::row "A2 folding-node pole" [format "%.2f MHz" [expr {$fold_pole / 1e6}]] "30 fF on the node"]
+    lappend rows [sizing::row "A2 folding-node pole" [format "%.2f MHz" [expr {$fold_pole / 1e6}]] "30 fF on the node, weak inversion"]
 
     # NEF routine at the paper's own figures
-    set nef_paper [nef::nef 5.7e-6 2e-6 13.0 8900.0 300.0]
-    lappend rows [sizing::row "NEF at 5.7 uVrms, 2 uA, 13 Hz to 8.9 kHz, 300 K" [format "%.2f" $nef_paper] "Zhao et al. give 3.1"]
+    # The paper's 3.1 fits the band its noise was integrated over, not its -3 dB band
+    set nef_band [nef::nef 5.7e-6 2e-6 13.0 8900.0 300.0]
+    lappend rows [sizing::row "NEF at 5.7 uVrms, 2 uA, 13 Hz to 8.9 kHz, 300 K" [format "%.2f" $nef_band] \
+        "Zhao et al., \"A Low-Noise Integrated Bioamplifier with Active DC Offset Suppression\", Section IV, integrate the 5.7 uVrms from 10 Hz to 10 kHz, not over this -3 dB band, and give 3.1"]
+    set nef_paper [nef::nef 5.7e-6 2e-6 10.0 10000.0 300.0]
+    lappend rows [sizing::row "NEF at 5.7 uVrms, 2 uA, 10 Hz to 10 kHz, 300 K" [format "%.2f" $nef_paper] \
+        "the paper's noise band, which gives its 3.1"]
 
-    return [list $rows $candidates]
+    # A2 candidates beside the chosen A1 pair, for the report
+    set a2_table {}
+    foreach candidate [sizing::a2_candidates $devices $a2_id] {
+        dict set candidate noise [sizing::front_noise $pair $candidate]
+        lappend a2_table $candidate
+    }
+    return [list $rows $candidates $a2_table]
 }
 
 # Print the table and write the report
 proc sizing::main {arguments} {
+    variable a2_raise_max
     if {[llength $arguments] != 2} {
         error "usage: bioamp.tcl DEVICE_TABLE REPORT.rst"
     }
-    lassign $arguments table report
-    set devices [sizing::read_devices $table]
-    lassign [sizing::report $devices] rows candidates
+    lassign $arguments path report
+    set table [sizing::read_devices $path]
+    lassign [sizing::report $table] rows candidates a2_table
+    set candidates [lsort -command sizing::by_size $candidates]
+    set a2_table [lsort -command sizing::by_size $a2_table]
 
     puts "sizing: front end at the worst corner (ss, 70 C and 0 C, 3.0 V)"
     foreach row $rows {
         lassign $row label value note
-        puts [format "  %-52s %-32s %s" $label $value $note]
+        puts [format "  %-56s %-32s %s" $label $value $note]
     }
-    puts "sizing: candidates (W/L um, current uA, Cin1 pF, offset mV, noise uVrms without Req)"
-    foreach pair [lsort -command sizing::by_size $candidates] {
+    puts "sizing: A1 candidates (W/L um, current uA, Cin1 pF, offset mV, noise uVrms without Req)"
+    foreach pair $candidates {
         if {[dict get $pair feasible]} {
             puts [format "  %6g/%-3g %7.3f %7.3f %7.3f %7.2f" [dict get $pair w] [dict get $pair l] \
                 [expr {[dict get $pair id] * 1e6}] [expr {[dict get $pair cin] * 1e12}] \
                 [expr {[dict get $pair offset] * 1e3}] [expr {[dict get $pair noise] * 1e6}]]
         } else {
-            puts [format "  %6g/%-3g gm floor not reached in the table" [dict get $pair w] [dict get $pair l]]
+            puts [format "  %6g/%-3g %s" [dict get $pair w] [dict get $pair l] [dict get $pair reason]]
         }
+    }
+    puts "sizing: A2 candidates (W/L um, gm uS, Cin2 pF, Vn2 uVrms, rise uVrms by the pair)"
+    foreach candidate $a2_table {
+        set noise [dict get $candidate noise]
+        puts [format "  %6g/%-3g %7.2f %7.3f %7.2f %7.3f" [dict get $candidate w] [dict get $candidate l] \
+            [expr {[dict get $candidate gm] * 1e6}] [expr {[dict get $candidate cin] * 1e12}] \
+            [expr {[dict get $noise a2] * 1e6}] [expr {[dict get $noise raise] * 1e6}]]
     }
 
     # Report
@@ -596,7 +818,11 @@ proc sizing::main {arguments} {
     puts $out ""
     puts $out "This report is generated by ``make sizing``, which runs ``sizing/bioamp.tcl`` on the"
     puts $out "single-device table that ``sizing/device.sp`` writes at the ss corner (70 C and 0 C, 3.0 V)."
-    puts $out "Do not edit it by hand. Every figure below comes from that run."
+    puts $out "Do not edit it by hand. Every figure below comes from that run. The relations follow"
+    puts $out "Zhao et al., \"A Low-Noise Integrated Bioamplifier with Active DC Offset Suppression\", Section II."
+    puts $out "A saturation voltage is the magnitude of the drain-source voltage at which a unit carries 95 % of its"
+    puts $out "saturated current. That current is the straight line through the unit's readings at 1.0 V and 1.5 V,"
+    puts $out "so that channel-length modulation is not read as a soft knee."
     puts $out ""
     puts $out ".. list-table::"
     puts $out "   :header-rows: 1"
@@ -611,7 +837,8 @@ proc sizing::main {arguments} {
         puts $out "     - $note"
     }
     puts $out ""
-    puts $out "Candidates for the input pair at ss, 70 C, each at the current that meets the gm floor:"
+    puts $out "Candidates for the input pair at ss, 70 C, each at the current that meets the gm floor"
+    puts $out "and with its own A2 pair:"
     puts $out ""
     puts $out ".. list-table::"
     puts $out "   :header-rows: 1"
@@ -621,19 +848,46 @@ proc sizing::main {arguments} {
     puts $out "     - Cin1 (pF)"
     puts $out "     - Offset sigma (mV)"
     puts $out "     - Noise without Req (uVrms)"
-    foreach pair [lsort -command sizing::by_size $candidates] {
+    foreach pair $candidates {
         puts $out "   * - [dict get $pair w]/[dict get $pair l]"
         if {[dict get $pair feasible]} {
             puts $out [format "     - %.3f" [expr {[dict get $pair id] * 1e6}]]
             puts $out [format "     - %.3f" [expr {[dict get $pair cin] * 1e12}]]
             puts $out [format "     - %.3f" [expr {[dict get $pair offset] * 1e3}]]
             puts $out [format "     - %.2f" [expr {[dict get $pair noise] * 1e6}]]
+        } elseif {[dict exists $pair id_max] && [dict get $pair id_max] > 0} {
+            puts $out [format "     - over %g" [expr {[dict get $pair id_max] * 1e6}]]
+            puts $out "     -"
+            puts $out "     -"
+            puts $out "     - [dict get $pair reason]"
         } else {
-            puts $out "     - over 1.2"
             puts $out "     -"
             puts $out "     -"
-            puts $out "     - gm floor not reached in the table"
+            puts $out "     -"
+            puts $out "     - [dict get $pair reason]"
         }
+    }
+    puts $out ""
+    puts $out [format "Candidates for the A2 input pair at ss, 70 C and %.3f uA, with the chosen input pair of A1." \
+        [expr {[dict get [lindex $a2_table 0] id] * 1e6}]]
+    puts $out [format "The rise is that of the front-end noise without Req, from the A2 pair alone (limit %.1f uVrms):" \
+        [expr {$a2_raise_max * 1e6}]]
+    puts $out ""
+    puts $out ".. list-table::"
+    puts $out "   :header-rows: 1"
+    puts $out ""
+    puts $out "   * - W/L (um)"
+    puts $out "     - gm (uS)"
+    puts $out "     - Cin2 (pF)"
+    puts $out "     - A2 input noise (uVrms)"
+    puts $out "     - Rise (uVrms)"
+    foreach candidate $a2_table {
+        set noise [dict get $candidate noise]
+        puts $out "   * - [dict get $candidate w]/[dict get $candidate l]"
+        puts $out [format "     - %.2f" [expr {[dict get $candidate gm] * 1e6}]]
+        puts $out [format "     - %.3f" [expr {[dict get $candidate cin] * 1e12}]]
+        puts $out [format "     - %.2f" [expr {[dict get $noise a2] * 1e6}]]
+        puts $out [format "     - %.3f" [expr {[dict get $noise raise] * 1e6}]]
     }
     close $out
     puts "sizing: wrote $report"

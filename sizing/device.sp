@@ -1,11 +1,11 @@
-Input pair candidates, pfet_g5v0d10v5 at ss
+Single devices for the front-end sizing, g5v0d10v5 at ss
 
 * Kit models linked into the run folder by make
 .lib combined/sky130.lib.spice ss
 .param supply = 3.0
 .param wp = 100 lp = 4
 
-* Source and bulk at the supply, drain held below mid-rail, gate swept
+* Pair candidate: source and bulk at the supply, drain held below mid-rail, gate swept
 VS s 0 {supply}
 VG g 0 {supply - 1} ac 1
 VD d 0 {supply / 2 - 0.75}
@@ -14,20 +14,30 @@ XM d g s s sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp}
 * Drain current as a voltage, for the noise analysis
 HS sense 0 VD 1
 
+* Mirror and cascode units, 4/4 um, each source and bulk on its own rail
+* The gate and drain sources of the PMOS unit are taken from its source, so both read as magnitudes.
+VSP sp 0 {supply}
+VGP sp gp 1.1
+VDP sp dp 1.5
+XMP dp gp sp sp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+VGN gn 0 0.8
+VDN dn 0 1.5
+XMN dn gn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+
 .control
 set noaskquit
 set num_threads = 1
 
 * Candidates (um) and drain currents (A)
 foreach l 2 4 6
-  foreach w 25 37.5 50 75 100 150 200
+  foreach w 2 5 10 15 25 37.5 50 75 100 150 200
     alterparam wp = $w
     alterparam lp = $l
     reset
 
     * Hot: gm, gate capacitance and noise at each current
     option temp = 70
-    foreach current 0.3u 0.45u 0.6u 0.75u 0.9u 1.2u
+    foreach current 0.08u 0.1u 0.12u 0.15u 0.2u 0.3u 0.45u 0.6u 0.75u 0.9u 1.2u
       destroy all
       dc vg 0.5 3.0 0.002
       let id = i(vd)
@@ -57,11 +67,49 @@ foreach l 2 4 6
     destroy all
     dc vg 0.5 3.0 0.002
     let id = i(vd)
-    foreach current 0.3u 0.45u 0.6u 0.75u 0.9u 1.2u
+    foreach current 0.08u 0.1u 0.12u 0.15u 0.2u 0.3u 0.45u 0.6u 0.75u 0.9u 1.2u
       meas dc vg_set when id=$current cross=last
       echo "cold $w $l $current $&vg_set"
     end
   end
+end
+
+* Cold: saturation voltage of the 4/4 um units
+* The saturated current is the straight line through |Vds| = 1.0 V and 1.5 V, so that channel-length
+* modulation is not read as a soft knee. The row gives the |Vds| where the current is 95 % of that line.
+option temp = 0
+foreach current 0.025u 0.05u 0.1u 0.2u 0.4u 0.8u
+  destroy all
+
+  * Set each gate for the current at |Vds| = 1.5 V
+  alter vdp dc = 1.5
+  alter vdn dc = 1.5
+  dc vgp 0.3 2.5 0.001
+  let idp = -i(vdp)
+  meas dc vgp_set when idp=$current cross=1
+  set vgp_text = "$&vgp_set"
+  dc vgn 0.3 2.5 0.001
+  let idn = -i(vdn)
+  meas dc vgn_set when idn=$current cross=1
+  set vgn_text = "$&vgn_set"
+  alter vgp dc = $vgp_text
+  alter vgn dc = $vgn_text
+
+  * Sweep each drain and find the 95 % point
+  dc vdp 0 1.6 0.001
+  let idp = -i(vdp)
+  meas dc ip_mid find idp at=1.0
+  meas dc ip_end find idp at=1.5
+  let ratio = idp / (ip_mid + (ip_end - ip_mid) * (v(sp, dp) - 1.0) / 0.5)
+  meas dc vsat_p when ratio=0.95 cross=1
+  echo "cold sat pfet 4 4 $current $vgp_text $&vsat_p"
+  dc vdn 0 1.6 0.001
+  let idn = -i(vdn)
+  meas dc in_mid find idn at=1.0
+  meas dc in_end find idn at=1.5
+  let ratio = idn / (in_mid + (in_end - in_mid) * (v(dn) - 1.0) / 0.5)
+  meas dc vsat_n when ratio=0.95 cross=1
+  echo "cold sat nfet 4 4 $current $vgn_text $&vsat_n"
 end
 .endc
 

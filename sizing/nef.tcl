@@ -14,6 +14,9 @@ proc nef::nef {vn_rms itot f_low f_high temp_k} {
         if {![string is double -strict $value]} {
             error "nef: $name '$value' is not a number"
         }
+        if {[catch {expr {double($value)}} number] || abs($number) > 1.7976931348623157e308} {
+            error "nef: $name '$value' is not a finite number"
+        }
     }
     if {$vn_rms <= 0 || $itot <= 0 || $temp_k <= 0} {
         error "nef: noise, current and temperature must be positive"

@@ -9,7 +9,9 @@ def run_bench(case, tmp_path):
     return conftest.run_bench("caps.sp", case, tmp_path, options=None)
 
 
-# Hand calculation: |(C3/C4)/16 - 1| and |(C2/C1)/12.5 - 1| from the case's values
+# Hand calculation: |(C3/C4)/16 - 1| and |(C2/C1)/12.5 - 1| from the case's values.
+# Both errors of caps_p_inside lie just inside the 2 % limit, and both of
+# caps_n_past just past it.
 HAND = {
     "caps_p_inside.spice": {
         "c3p_ff": 1630.4, "c4p_ff": 100.0, "c3n_ff": 1616.0, "c4n_ff": 100.0,
@@ -38,18 +40,12 @@ def test_against_hand_calculation(case, tmp_path):
         assert values[name] == pytest.approx(expected, rel=1e-4, abs=1e-6), name
 
 
-def test_inside_and_past_the_limit(tmp_path):
-    (tmp_path / "inside").mkdir()
-    (tmp_path / "past").mkdir()
-    inside = run_bench("caps_p_inside.spice", tmp_path / "inside")[1]
-    past = run_bench("caps_n_past.spice", tmp_path / "past")[1]
-    for name in ("c3_c4_err_pct", "c2_c1_err_pct"):
-        assert inside[name] < 2.0 < past[name]
-
-
+# The bench starts every error at 1e6 % and keeps it when a capacitor reads zero
 def test_missing_capacitor_reads_as_failure(tmp_path):
     result, values = run_bench("caps_no_c4p.spice", tmp_path)
-    assert values["c3_c4_err_pct"] >= 1e6
+    assert values["c3_c4_err_p_pct"] == 1e6
+    assert values["c3_c4_err_pct"] == 1e6
+    assert values["c2_c1_err_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_missing_array_gives_no_figure(tmp_path):

@@ -7,6 +7,11 @@ set inner_ring {-440 -1120 440 1120}
 set outer_ring {-900 -1600 900 1600}
 set width 100
 
+# Set the rings of the cases with tap strips in a well of their own
+#   The ring's own well stays 1.32 um from the strips' well.
+set own_ring {-840 -1080 840 1080}
+set own_outer {-1080 -1320 1080 1320}
+
 # Erase the given layers over a box
 proc erase_box {layers x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -20,6 +25,58 @@ proc label_ring {name box} {
     lassign $box x1 y1 x2 y2
     box values $x1 -20 [expr {$x1 + $::width}] 20
     uplevel #0 [list label $name c metal1]
+}
+
+# Label the metal of a ring on its right side
+proc label_right {name box} {
+    lassign $box x1 y1 x2 y2
+    box values [expr {$x2 - $::width}] -20 $x2 20
+    uplevel #0 [list label $name c metal1]
+}
+
+# Draw a contacted n-tap bar in a well that stops 0.1 um short of its ends
+#   The contacts read back from GDS only inside a well, and a well that reached
+#   the bar's ends would join the pieces of a split ring.
+proc tap_bar {x1 y1 x2 y2} {
+    set inset [expr {($::width - 34) / 2}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        nap::paint nwell [expr {$x1 + 20}] $y1 [expr {$x2 - 20}] $y2
+    } else {
+        nap::paint nwell $x1 [expr {$y1 + 20}] $x2 [expr {$y2 - 20}]
+    }
+    nap::paint mvnsd $x1 $y1 $x2 $y2
+    nap::paint mvnsc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    nap::paint locali $x1 $y1 $x2 $y2
+    nap::paint mcon [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    nap::paint metal1 $x1 $y1 $x2 $y2
+}
+
+# Draw the inner ring as two L-shaped pieces that touch only at two corners
+#   Taps that meet at a corner close the ring to the flood but are not one net,
+#   so each piece keeps its own label. The left and top sides form the first piece.
+proc split_ring {first second} {
+    lassign $::inner_ring x1 y1 x2 y2
+    set w $::width
+    tap_bar $x1 [expr {$y1 + $w}] [expr {$x1 + $w}] $y2
+    tap_bar $x1 [expr {$y2 - $w}] [expr {$x2 - $w}] $y2
+    tap_bar [expr {$x1 + $w}] $y1 $x2 [expr {$y1 + $w}]
+    tap_bar [expr {$x2 - $w}] $y1 $x2 [expr {$y2 - $w}]
+    label_ring $first $::inner_ring
+    label_right $second $::inner_ring
+}
+
+# Draw tap strips on B beside the device in a well of their own
+#   The strips run 2.9 um above and below the centre, so the flood passes them
+#   to reach the ring.
+proc body_strips {} {
+    nap::paint nwell -410 -650 410 650
+    foreach x {-290 290} {
+        nap::paint mvnsd [expr {$x - 50}] -580 [expr {$x + 50}] 580
+        nap::paint mvnsc [expr {$x - 17}] -540 [expr {$x + 17}] 540
+        nap::paint locali [expr {$x - 50}] -580 [expr {$x + 50}] 580
+    }
+    box values -340 -20 -240 20
+    uplevel #0 [list label B c locali]
 }
 
 # Replace the contact of one side by bare tap, keeping a centred run
@@ -86,6 +143,24 @@ if {[catch {
             nap::tap_ring p {*}$outer_ring $width 1
             label_ring VSS $outer_ring
         }
+        no_ring {}
+        gap_alone {
+            nap::paint nwell {*}$well
+            nap::tap_ring n {*}$inner_ring $width 1
+            label_ring B $inner_ring
+        }
+        own_well_vdd - own_well_b {
+            body_strips
+            nap::tap_ring n {*}$own_ring $width 1
+            nap::tap_ring p {*}$own_outer $width 1
+            label_ring [expr {$case eq "own_well_vdd" ? "VDD" : "B"}] $own_ring
+            label_ring VSS $own_outer
+        }
+        split_b_vdd - split_vdd_b - split_b_b {
+            split_ring {*}[dict get {split_b_vdd {B VDD} split_vdd_b {VDD B} split_b_b {B B}} $case]
+            nap::tap_ring p {*}$outer_ring $width 1
+            label_ring VSS $outer_ring
+        }
         p_inside {
             nap::tap_ring p {*}$inner_ring $width 1
             nap::tap_ring n {*}$outer_ring $width 1
@@ -99,7 +174,7 @@ if {[catch {
 
     # Break or thin the n ring
     switch $case {
-        gap {
+        gap - gap_alone {
             erase_box {mvnsc mvnsd locali viali metal1} [expr {$x2 - $width}] -50 $x2 50
         }
         three_sides {

@@ -48,7 +48,7 @@ The input pair of A1 is two pfet_g5v0d10v5 devices of 200/2 um, the size that `m
 
 The parameters are `w` and `l` (finger, um), `nf` (fingers per unit, even) and `units` (per device, even).
 
-The pair bench (bench/pair.sp) biases the pair with 1.2 uA from the supply and holds both drains at 0.6 V. A loop moves gate 2 until the drain currents are equal and prints the gate difference as `pair.vos_mv`. Over 30 mismatch samples at tt, 27 C (`signoff sim signoff/primitives.toml pair --samples 30`) its sigma was 0.827 mV. The hand value is sqrt(2) x 12 mV um / sqrt(200 x 2 um2) = 0.849 mV, from the PDK's threshold mismatch of one pfet_g5v0d10v5, so the two agree within 3 %.
+The pair bench (bench/pair.sp) biases the pair with 1.2 uA from the supply and holds both drains at 0.6 V. A loop moves gate 2 until the drain currents are equal and prints the gate difference as `pair.vos_mv`. The bench stops with an ngspice error unless both drain currents are at least a quarter of the tail, or when the loop sits at its bound. Over 30 mismatch samples at tt, 27 C (`signoff sim signoff/primitives.toml pair --samples 30`) its sigma was 0.827 mV. The hand value is sqrt(2) x 12 mV um / sqrt(200 x 2 um2) = 0.849 mV, from the PDK's threshold mismatch of one pfet_g5v0d10v5, so the two agree within 3 %.
 
 ### nap_ringn and nap_ringp
 
@@ -80,9 +80,9 @@ Two pseudo-resistors (P and N). Each is two diode-connected pfet_g5v0d10v5 of 0.
 | AN, BN | outer terminals of the N element |
 | VSS | substrate ring |
 
-The pseudores bench holds every terminal at VDD/2 and reads each element by AC at 1 mHz (resistance from the in-phase current) and at 1 kHz (capacitance across). It prints the lower resistance, the larger capacitance and each element's currents at plus and minus 0.1 V and 1 V. In the run of `signoff run signoff/primitives.toml` the lowest resistance was 2.18 Tohm (fs, 70 C) and the largest capacitance 0.39 fF (sf, 0 C). At 0 C the resistance reads about 2000 Tohm because gmin (1e-15 S) holds it there.
+The pseudores bench holds every terminal at VDD/2 and reads each element by AC at 1 mHz (resistance from the in-phase current) and at 1 kHz (capacitance across). It prints the lower resistance, the larger capacitance and each element's currents at plus and minus 0.1 V and 1 V. An element that passes no in-phase current at 1 mHz leaves every figure at a value that fails its row. In the run of `signoff run signoff/primitives.toml` the lowest resistance was 2.18 Tohm (fs, 70 C) and the largest capacitance 0.39 fF (sf, 0 C). At 0 C the resistance reads about 2000 Tohm because gmin (1e-15 S) holds it there.
 
-The element was chosen over the gate-to-outer-terminal element of the plan's Req table, which has less capacitance but is two diodes that meet at their anodes. That element passes no more than a few aA at any voltage, so after a large input step the front end would stay saturated for hours. The project's row pseudores_recovery therefore holds the smallest current at 1 V across either element to at least 0.1 pA, which clears the 80 fC of a 50 mV input step in under a second. The drawn element gave 0.17 pA at sf, 0 C, its worst corner.
+The element was chosen over the gate-to-outer-terminal element of the plan's Req table, which has less capacitance but is two diodes that meet at their anodes. That element passes no more than a few aA at any voltage, so after a large input step the front end would stay saturated for hours. The project's row pseudores_recovery therefore holds the smallest current at 1 V across either element to at least 0.1 pA, which removes the 80 fC of a 50 mV input step in under a second. That ends only the saturated phase. The output then settles with the time constant Req (C1 C4 / C2 + Cf), which the block's step row judges. The drawn element gave 0.17 pA at sf, 0 C, its worst corner.
 
 ## Tools
 
@@ -103,9 +103,13 @@ The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limi
 
 ## Sizing
 
-`make sizing` runs sizing/device.sp, a single-device ngspice run of the input pair candidates (pfet_g5v0d10v5, W from 25 to 200 um, L of 2, 4 and 6 um) at the ss corner and 3.0 V, hot and cold. sizing/bioamp.tcl then evaluates the front end's relations after Zhao et al., Section II, with the architecture's corrections, picks the input pair and writes doc/sizing.rst. The NEF routine is sizing/nef.tcl (`tclsh sizing/nef.tcl VN_RMS ITOT F_LOW F_HIGH TEMP_K`).
+`make sizing` runs sizing/device.sp, a set of single-device ngspice runs at the ss corner and 3.0 V. The input pair candidates (pfet_g5v0d10v5, W from 2 to 200 um, L of 2, 4 and 6 um) are read hot and cold from 0.08 to 1.2 uA, and the 4/4 um mirror and cascode units (pfet and nfet_g5v0d10v5) are read cold for their saturation voltage. sizing/bioamp.tcl then evaluates the front end's relations after Zhao et al., Section II, with the architecture's corrections, picks the input pairs of A1 and A2 and writes doc/sizing.rst. The script stops on any table value that is not a finite number. The NEF routine is sizing/nef.tcl (`tclsh sizing/nef.tcl VN_RMS ITOT F_LOW F_HIGH TEMP_K`).
 
-The pair is the quietest candidate whose offset sigma, from the PDK's threshold mismatch of 12 mV um, is at most 0.85 mV. This leaves room under the 1 mV row for a sigma estimated from 30 samples. The run that wrote doc/sizing.rst chose 200/2 um at 0.58 uA per device.
+The pair of A1 is the quietest candidate whose offset sigma, from the PDK's threshold mismatch of 12 mV um, is at most 0.85 mV. This leaves room under the 1 mV row for a sigma estimated from 30 samples. The run that wrote doc/sizing.rst chose 200/2 um at 0.58 uA per device, with 6.54 uVrms without the Req term.
+
+A2 runs at a fifth of the A1 device current, 0.117 uA per device. Its noise reaches the input through (C1 + C2 + Cin2)·C4/(C2·C3), so its pair is the candidate with the least gate capacitance whose own noise raises the front-end noise without Req by at most 0.1 uVrms. The run chose 5/2 um (Cin2 0.014 pF, a rise of 0.070 uVrms). The noise of A2's plain sinks is counted as white noise only. With 4/4 um nfet sinks, a single-device run gives about twice that mirror noise, and tests/test_sizing.py keeps this as a listed miss.
+
+A saturation voltage is the |Vds| at which a unit carries 95 % of its saturated current, taken as the straight line through its readings at 1.0 V and 1.5 V. At ss, 0 C the 4/4 um pfet at 100 nA has a source-gate voltage of 1.13 V and a saturation voltage of 0.10 V.
 
 ## Layout checks
 
@@ -113,9 +117,9 @@ The pair is the quietest candidate whose offset sigma, from the PDK's threshold 
 
 check/symmetry.tcl reads a flat Magic extraction of the built cell (check/extract.tcl). For the array (`centre` mode) it groups the devices by their first two terminal nets. Each group must have its specified unit count, and its centroid must lie within 0.1 pitch of the centre of all units. The pitch is the most frequent step between unit positions in the extracted layout. For the pair (`pair` mode) it groups the devices by drain net, and the two centroids must lie within one 5 nm grid step of each other with equal counts.
 
-check/guardring.tcl reads the flattened layout and floods outwards from the transistors through everything that is not a tap. The taps that stop the flood form the innermost ring. They must all be n-tap, contacted on all four sides over at least half the ring's length, and on the expected net (B in nap_pair). A substrate ring alone therefore fails.
+check/guardring.tcl reads the flattened layout and floods outwards from the transistors through everything that is not a tap. The taps that stop the flood form the innermost ring. They must all be n-tap, contacted on all four sides over at least half the ring's length, and on the expected net (B in nap_pair, which A1 ties to VDD). The net is read for every connected piece of the ring at a cell on its outer edge, so a tap strip inside the ring can't stand in for the ring. A substrate ring alone therefore fails, and a layout with no tap ring at all fails with its own message. The GDS is walked record by record before Magic reads it. A file that ends early, has bytes after ENDLIB or makes Magic report an error while reading stops the check with exit 2.
 
-Two faults in tests/faults/ are planted by `signoff run` and must fail these checks: two units of the pair swapped (symmetry check) and the pair's n-well ring removed with the substrate ring kept (ring check).
+Two faults in tests/faults/ are planted by `signoff run` and must fail these checks: two units of the pair swapped (symmetry check) and the pair's n-tap ring removed, with its n-well and the substrate ring kept (ring check).
 
 ## Continuous integration
 
