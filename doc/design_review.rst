@@ -54,8 +54,9 @@ Where that test or run is not built yet, the table names what is planned, so you
      - high
      - The ac and loop benches sweep from 1 uHz, and f_hp reads 1e6 only when the 1 kHz gain is under 20 dB or
        the gain never falls by 3 dB down to 1 uHz. The step bench runs for a fixed time and gmin stays at 1e-15
-       or less.
-     - ``gmin=1e-15`` is in the ``[spice]`` options of every configuration. ``tests/test_primitive_benches.py``
+       or less, at 1e-18 where the benches converge.
+     - gmin is 1e-18 S in every configuration, or the lowest value at which its benches converge (1e-16 S for
+       the primitives). ``tests/test_primitive_benches.py``
        reads the drawn element at tt, 27 C with gmin at 1e-18, 1e-15 and 1e-12 S (675, 505 and 2.0 Tohm) and
        holds the last two to the channel in parallel with half of gmin. The pseudores bench reads 2.18 Tohm at fs, 70 C, its lowest corner.
        The ac bench from 1 uHz with its tests on a 10 mHz band-pass fixture and a flat attenuator, and the
@@ -153,6 +154,44 @@ mirror errors of 0.17 % and 0.64 % at ff, 70 C (``signoff sim`` on each bench).
    * - Case
      - Fix
      - Covered by
+   * - The extracted array had 160.5 fF of wiring on XP and 162.1 fF on XN, mostly XP–YP 20.74 fF against
+       XN–YN 21.78 fF and 32.59 fF against 33.13 fF to VSS. ΔCx was 1.6 fF, against the 1.7 fF at which the
+       front end reaches its 60 dB CMRR row. OUTP–XP was 0.158 fF, which adds to Cf. The caps bench printed
+       neither figure.
+     - The summing buses, columns, vias, tracks and ports are drawn on the left half and mirrored with P and
+       N exchanged. Each pair changes tracks on the centre line, each net through one metal 3 jumper. VSS
+       lines, shield columns, a bar and a track separate the X and Y groups. The driven trunks run outside the
+       summing columns, and metal 3 on VSS covers their exit tracks. The caps bench prints the totals of each
+       pair, ``dcx_ff``, ``dcy_ff``, the four output-to-X couplings and ``cf_out_ff``. The row caps_dcx holds
+       ``dcx_ff`` to 0.5 fF.
+     - ``signoff sim signoff/primitives.toml caps`` at all eleven corners reads ``dcx_ff`` 0.033 fF,
+       ``dcy_ff`` 0.036 fF and ``cf_out_ff`` 0.017 fF, against 1.598, 1.128 and 0.158 fF for the earlier
+       layout with the same bench. ``tests/test_caps_bench.py``: caps_x_p_heavier and caps_x_n_heavier read
+       0.6 and 0.4 fF, the cf cases put the largest coupling in each of the four places, caps_no_xn,
+       caps_no_yp and caps_no_outn read 1e6 fF, and caps_garbled and caps_wrong_cell give an error and no figure.
+   * - At fs, 70 C the element read 2.18 Tohm at 0 V, 0.70 Tohm at 0.25 V and 0.059 Tohm at 0.5 V
+       across it, so a large low-frequency input lifts the high-pass corner to about 300 Hz. Every row read
+       the element at zero bias.
+     - The pseudores bench reads each element at 1 mHz with 0.25 V and 0.5 V across it, both signs, and
+       prints every reading with the lowest at each voltage. The row pseudores_offset holds
+       ``r_250mv_tohm`` to 0.2 Tohm. The drawn element reads 0.70 Tohm at fs, 70 C, its lowest corner,
+       and was kept.
+     - ``tests/test_primitive_benches.py``: the four pseudores_offset cases put the lowest reading at each
+       sign of each element, with all four unequal at each voltage. pseudores_p_flat_plus leaves two readings
+       unmade and both figures at 0, and the inside and past cases read 0.21 and 0.19 Tohm.
+       ``signoff sim signoff/primitives.toml pseudores`` at the nine corners that converge at 1e-18 S (README).
+   * - At tt, 27 C gmin 1e-15 lowered the element from 675 to 505 Tohm, and at ss, 0 C the bench read
+       1934 Tohm, the floor of gmin itself. The n-well-to-substrate diode is not extracted, so its leakage
+       into the summing node was not simulated. At 1e-18 the bench's operating point did not converge at
+       ss, 0 C and sf, 0 C, and ngspice's 10 us transient fallback printed figures there, some passing.
+     - gmin 1e-18 S in every configuration, or the lowest value at which its benches converge (1e-16 S for
+       the primitives). The pseudores bench stops when an operating point does not converge. It places the
+       PDK's ps2nw diode at one drawn well on the summing-node side and prints the leakage and the voltage at
+       which the element carries it.
+     - pseudores_no_op stops with no figure. The leakage matches the diode equation at 27 C (0.0382 fA).
+       Linear and curved cases hold the offset to hand values, and on PDK devices at tt, 27 C it reads
+       24.6 mV against 25.8 mV for leakage times resistance. A test measures the four wells of the built
+       GDS (3.9904 um², 9.2 um). ss, 0 C and sf, 0 C converge only from 1e-16 S.
    * - A pair with no device (1 Gohm from S to B) or with its gates and drains exchanged printed
        ``vos_mv = 0`` with no error, so every sample read 0 mV and the sigma row passed. A pair that lost
        0.62 uA of its tail also printed its offset.

@@ -309,11 +309,34 @@ proc nap::caparray {cell params} {
         if {!$joined} {lappend exits $run}
     }
 
-    # Driven nets of the left side and their trunks, innermost first
+    # Summing columns beside the ring column, innermost band first, with a VSS
+    # shield between the X and Y groups and one outside the outermost column
+    set bands [expr {$rows / 2}]
+    set column_width [nap::i 1.2]
+    set shield_width [nap::i 0.6]
+    set column_space [nap::i 0.6]
+    set x [expr {-$pitch_x + $top_x1 - [nap::i 0.6]}]
+    set vertical_x [dict create]
+    set shield_x [dict create]
+    set previous ""
+    for {set band [expr {$bands - 1}]} {$band >= 0} {incr band -1} {
+        set name [dict get $bus_net $band]
+        if {$previous ne "" && [string index $name 0] ne [string index $previous 0]} {
+            dict set shield_x [expr {$band + 1}] [list [expr {$x - $shield_width}] $x]
+            set x [expr {$x - $shield_width - $column_space}]
+        }
+        dict set vertical_x $name [list [expr {$x - $column_width}] $x]
+        set x [expr {$x - $column_width - $column_space}]
+        set previous $name
+    }
+    dict set shield_x 0 [list [expr {$x - $shield_width}] $x]
+    set region_left [expr {$x - $shield_width}]
+
+    # Driven nets of the left side and their trunks outside the summing columns, innermost first
     set driven {INP V2N V2P OUTP OUTN INN}
     set trunk_width [nap::i 0.5]
     set trunk_pitch [nap::i 1.0]
-    set trunk_right [expr {-$pitch_x + $capm_x1 - [nap::i 1.34] - [nap::i 0.1]}]
+    set trunk_right [expr {$region_left - [nap::i 0.8]}]
     set trunk_x [dict create]
     set index 0
     foreach name $driven {
@@ -328,6 +351,7 @@ proc nap::caparray {cell params} {
     set track_pitch [nap::i 0.6]
     set via [nap::i 0.28]
     set tracks [dict create]
+    set fingers [dict create]
     foreach run $exits {
         lassign $run row start end bottom
         set k [expr {[dict exists $tracks $row] ? [dict get $tracks $row] : 0}]
@@ -353,7 +377,21 @@ proc nap::caparray {cell params} {
             if {![dict exists $trunk_top $bottom] || [dict get $trunk_top $bottom] < $y2} {
                 dict set trunk_top $bottom $y2
             }
+            if {[dict exists $fingers $row]} {
+                lassign [dict get $fingers $row] fy1 fy2
+                dict set fingers $row [list [expr {min($fy1, $y1)}] [expr {max($fy2, $y2)}]]
+            } else {
+                dict set fingers $row [list $y1 $y2]
+            }
         }
+    }
+
+    # Cover the exit tracks under the summing columns with metal 3 from the ring column
+    set margin3 [nap::i 0.3]
+    dict for {row span} $fingers {
+        lassign $span fy1 fy2
+        lappend shapes [list metal3 [expr {$region_left - $margin3}] [expr {$fy1 - $margin3}] \
+            [expr {-$pitch_x - $plate_x + 10}] [expr {$fy2 + $margin3}] VSS]
     }
 
     # Trunks down to one join per net under the array
@@ -369,30 +407,100 @@ proc nap::caparray {cell params} {
         incr index
     }
 
-    # Buses out through the ring column to verticals outside the trunks
-    set vertical_width [nap::i 1.2]
-    set vertical_pitch [nap::i 1.8]
-    set outer_trunk [expr {$trunk_right - ([llength $driven] - 1) * $trunk_pitch - $trunk_width}]
-    set vertical_right [expr {$outer_trunk - [nap::i 1.0]}]
-    set bands [expr {$rows / 2}]
+    # Metal 5 tracks above the array, lowest first: the X pair, VSS, the Y pair.
+    #   The innermost column takes the lowest track of its pair, so that no
+    #   column passes under a track of its own group.
     set top_edge [expr {$rows * $pitch_y + $plate_y}]
     set track_base [expr {$top_edge + [nap::i 2.0]}]
     set m5_width [nap::i 1.6]
     set m5_pitch [nap::i 3.2]
+    set overhang [nap::i 0.5]
     set via4 [nap::i 1.18]
-    set vertical_x [dict create]
-    set bus_y [dict create]
+    set via4_pad [expr {$via4 + 80}]
+    set centre [expr {$mirror / 2}]
+    set swap_via [nap::i 4.0]
+    set swap_half [expr {$swap_via - $via4_pad / 2}]
+    set track_order [list [dict get $bus_net 3] [dict get $bus_net 0] VSS [dict get $bus_net 2] [dict get $bus_net 1]]
     set track_y [dict create]
+    set index 0
+    foreach name $track_order {
+        dict set track_y $name [expr {$track_base + $index * $m5_pitch}]
+        incr index
+    }
+
+    # VSS bar under the upper X track, between the two inner shields. The Y
+    # columns pass under it on metal 3, so that no Y net meets an X track.
+    set upper_x [lindex $track_order 1]
+    set bar_y1 [expr {[dict get $track_y $upper_x] - [nap::i 0.5]}]
+    set bar_y2 [expr {[dict get $track_y $upper_x] + $m5_width + [nap::i 0.5]}]
+    set bar_x1 [lindex [dict get $shield_x 1] 0]
+    set bar_x2 [lindex [dict get $shield_x [expr {$bands - 1}]] 1]
+    lappend shapes [list metal4 $bar_x1 $bar_y1 $bar_x2 $bar_y2 VSS]
+
+    # Buses out through the ring column to their columns, each column up to its track
+    set m4_space [nap::i 0.3]
+    set via3 [nap::i 0.32]
+    set via3_pad [expr {$via3 + 40}]
     for {set band 0} {$band < $bands} {incr band} {
         set name [dict get $bus_net $band]
-        set x2 [expr {$vertical_right - ($bands - 1 - $band) * $vertical_pitch}]
-        dict set vertical_x $name [list [expr {$x2 - $vertical_width}] $x2]
+        lassign [dict get $vertical_x $name] x1 x2
+        set cx [expr {($x1 + $x2) / 2}]
         set y [expr {int(($band * 2 + 0.5) * $pitch_y)}]
-        dict set bus_y $name [list [expr {$y - $bus_half}] [expr {$y + $bus_half}]]
-        set ty1 [expr {$track_base + $band * $m5_pitch}]
-        dict set track_y $name [list $ty1 [expr {$ty1 + $m5_width}]]
-        lappend shapes [list metal4 [expr {$x2 - $vertical_width}] [expr {$y - $bus_half}] \
-            [dict get $bus_end $band] [expr {$y + $bus_half}] $name]
+        set ty1 [dict get $track_y $name]
+        lappend shapes [list metal4 $x1 [expr {$y - $bus_half}] [dict get $bus_end $band] [expr {$y + $bus_half}] $name]
+        if {$ty1 > $bar_y2} {
+            set low [expr {$bar_y1 - $m4_space}]
+            set high [expr {$bar_y2 + $m4_space}]
+            lappend shapes [list metal4 $x1 [expr {$y - $bus_half}] $x2 $low $name]
+            lappend shapes [list metal3 $x1 [expr {$low - $via3_pad}] $x2 [expr {$high + $via3_pad}] $name]
+            lappend shapes [list via3 [expr {$cx - $via3 / 2}] [expr {$low - $via3_pad + 20}] \
+                [expr {$cx + $via3 / 2}] [expr {$low - 20}] $name]
+            lappend shapes [list via3 [expr {$cx - $via3 / 2}] [expr {$high + 20}] \
+                [expr {$cx + $via3 / 2}] [expr {$high + $via3_pad - 20}] $name]
+            lappend shapes [list metal4 $x1 $high $x2 [expr {$ty1 + $m5_width}] $name]
+        } else {
+            lappend shapes [list metal4 $x1 [expr {$y - $bus_half}] $x2 [expr {$ty1 + $m5_width}] $name]
+        }
+        set vy [expr {$ty1 + ($m5_width - $via4) / 2}]
+        lappend shapes [list via4 [expr {$cx - $via4 / 2}] $vy [expr {$cx + $via4 / 2}] [expr {$vy + $via4}] $name]
+        lappend shapes [list metal5 [expr {$x1 - $overhang}] $ty1 [expr {$centre - $swap_half}] [expr {$ty1 + $m5_width}] $name]
+        set sx [expr {$centre - $swap_via}]
+        lappend shapes [list via4 [expr {$sx - $via4 / 2}] $vy [expr {$sx + $via4 / 2}] [expr {$vy + $via4}] $name]
+    }
+
+    # Shields: each rises from a VSS line in the row gap under its inner band.
+    #   The lines between the groups run across the array to the centre line,
+    #   and every line is tied to the strip of the ring column unit below it.
+    set ring_strip_x1 [expr {-$pitch_x + $strip_x1}]
+    set ring_strip_x2 [expr {-$pitch_x + $plate_x - [nap::i 0.02]}]
+    set shield_y [dict get $track_y VSS]
+    dict for {band span} $shield_x {
+        lassign $span x1 x2
+        set line_y [expr {int((2 * $band - 0.5) * $pitch_y)}]
+        set top [expr {$band == 0 ? $shield_y + $m5_width : $bar_y2}]
+        lappend shapes [list metal4 $x1 [expr {$line_y - $bus_half}] $x2 $top VSS]
+        set line_end [expr {$band == 0 ? $ring_strip_x2 : $centre}]
+        lappend shapes [list metal4 $x1 [expr {$line_y - $bus_half}] $line_end [expr {$line_y + $bus_half}] VSS]
+        lappend shapes [list metal4 $ring_strip_x1 [expr {$line_y - $pitch_y / 2 + $strip_y - 10}] \
+            $ring_strip_x2 [expr {$line_y - $bus_half + 10}] VSS]
+    }
+
+    # VSS track, fed from the outer shield
+    lassign [dict get $shield_x 0] x1 x2
+    set cx [expr {($x1 + $x2) / 2}]
+    set vy [expr {$shield_y + ($m5_width - $via4) / 2}]
+    lappend shapes [list via4 [expr {$cx - $via4 / 2}] $vy [expr {$cx + $via4 / 2}] [expr {$vy + $via4}] VSS]
+    lappend shapes [list metal5 [expr {$x1 - $overhang}] $shield_y $centre [expr {$shield_y + $m5_width}] VSS]
+
+    # Ports of the P nets on the left half of their tracks; the N ports are their mirror images
+    set ports {}
+    foreach name $track_order {
+        if {[string index $name end] ne "P"} continue
+        set ty1 [dict get $track_y $name]
+        set lx2 [expr {$centre - $swap_half - [nap::i 2.0]}]
+        lappend ports [list $name metal5 [expr {$lx2 - 200}] $ty1 $lx2 [expr {$ty1 + $m5_width}]]
+        lappend ports [list [nap::other_side $name] metal5 [expr {$mirror - $lx2}] $ty1 \
+            [expr {$mirror - $lx2 + 200}] [expr {$ty1 + $m5_width}]]
     }
 
     # Paint the left half and its mirror image
@@ -409,7 +517,55 @@ proc nap::caparray {cell params} {
             [expr {$half * $pitch_x - $plate_x + 10}] [expr {$y + $plate_y}]
     }
 
-    # Trunks and verticals of each side, each ending on its own net's join or track
+    # Track swaps on the centre line, the only shapes that are not mirrored.
+    #   Both nets of a pair come down to metal 4 at mirrored vias. The upper
+    #   net steps down on the centre line and the lower net passes under the
+    #   step on a metal 3 jumper. The upper net carries an equal jumper on its
+    #   way to the step, because without it extraction gave the lower net
+    #   about 0.2 fF more than the upper one.
+    set line [nap::i 0.3]
+    set half_line [expr {$line / 2}]
+    set jump [expr {$half_line + $m4_space + $via3_pad / 2}]
+    foreach {lower upper} {0 1 3 4} {
+        set y_low [expr {$track_base + $lower * $m5_pitch + $m5_width / 2}]
+        set y_high [expr {$track_base + $upper * $m5_pitch + $m5_width / 2}]
+        set y_cross [expr {($y_low + $y_high) / 2}]
+        set left [expr {$centre - $swap_via}]
+        set right [expr {$centre + $swap_via}]
+
+        # Upper net: across through its jumper, down the centre line, across
+        set dip_low [expr {$left + $via4_pad / 2 + $m4_space + $jump + $via3_pad / 2}]
+        set dip_high [expr {$centre - $half_line - $m4_space - $jump - $via3_pad / 2}]
+        set dip [expr {($dip_low + $dip_high) / 2}]
+        nap::paint metal4 $left [expr {$y_high - $half_line}] [expr {$dip - $jump + $half_line}] [expr {$y_high + $half_line}]
+        nap::paint metal3 [expr {$dip - $jump - $via3_pad / 2}] [expr {$y_high - $via3_pad / 2}] \
+            [expr {$dip + $jump + $via3_pad / 2}] [expr {$y_high + $via3_pad / 2}]
+        foreach x [list [expr {$dip - $jump}] [expr {$dip + $jump}]] {
+            nap::paint_via via3 [expr {$x - $via3 / 2}] [expr {$y_high - $via3 / 2}] \
+                [expr {$x + $via3 / 2}] [expr {$y_high + $via3 / 2}]
+        }
+        nap::paint metal4 [expr {$dip + $jump - $half_line}] [expr {$y_high - $half_line}] \
+            [expr {$centre + $half_line}] [expr {$y_high + $half_line}]
+        nap::paint metal4 [expr {$centre - $half_line}] [expr {$y_low - $half_line}] \
+            [expr {$centre + $half_line}] [expr {$y_high + $half_line}]
+        nap::paint metal4 [expr {$centre - $half_line}] [expr {$y_low - $half_line}] $right [expr {$y_low + $half_line}]
+
+        # Lower net: up to the crossing height, under the step, up to the upper track
+        nap::paint metal4 $left [expr {$y_low - $half_line}] [expr {$centre - $jump + $half_line}] [expr {$y_low + $half_line}]
+        nap::paint metal4 [expr {$centre - $jump - $half_line}] [expr {$y_low - $half_line}] \
+            [expr {$centre - $jump + $half_line}] $y_cross
+        nap::paint metal3 [expr {$centre - $jump - $via3_pad / 2}] [expr {$y_cross - $via3_pad / 2}] \
+            [expr {$centre + $jump + $via3_pad / 2}] [expr {$y_cross + $via3_pad / 2}]
+        foreach x [list [expr {$centre - $jump}] [expr {$centre + $jump}]] {
+            nap::paint_via via3 [expr {$x - $via3 / 2}] [expr {$y_cross - $via3 / 2}] \
+                [expr {$x + $via3 / 2}] [expr {$y_cross + $via3 / 2}]
+        }
+        nap::paint metal4 [expr {$centre + $jump - $half_line}] $y_cross \
+            [expr {$centre + $jump + $half_line}] [expr {$y_high + $half_line}]
+        nap::paint metal4 [expr {$centre + $jump - $half_line}] [expr {$y_high - $half_line}] $right [expr {$y_high + $half_line}]
+    }
+
+    # Trunks of each side, each ending on its own net's join
     foreach side {left right} {
         foreach name $driven {
             set net_name [expr {$side eq "left" ? $name : [nap::other_side $name]}]
@@ -422,23 +578,9 @@ proc nap::caparray {cell params} {
             nap::paint_via via2 [expr {$cx - $via / 2}] [expr {$cy - $via / 2}] \
                 [expr {$cx - $via / 2 + $via}] [expr {$cy - $via / 2 + $via}]
         }
-        for {set band 0} {$band < $bands} {incr band} {
-            set name [dict get $bus_net $band]
-            set net_name [expr {$side eq "left" ? $name : [nap::other_side $name]}]
-            lassign [dict get $vertical_x $name] x1 x2
-            if {$side eq "right"} {lassign [list [expr {$mirror - $x2}] [expr {$mirror - $x1}]] x1 x2}
-            lassign [dict get $bus_y $name] by1 by2
-            lassign [dict get $track_y $net_name] ty1 ty2
-            nap::paint metal4 $x1 $by1 $x2 $ty2
-            set cx [expr {($x1 + $x2) / 2}]
-            set cy [expr {($ty1 + $ty2) / 2}]
-            nap::paint_via via4 [expr {$cx - $via4 / 2}] [expr {$cy - $via4 / 2}] \
-                [expr {$cx - $via4 / 2 + $via4}] [expr {$cy - $via4 / 2 + $via4}]
-        }
     }
 
-    # Joins of the driven nets across the array, and the summing tracks on metal 5
-    set ports {}
+    # Joins of the driven nets across the array
     foreach name $driven {
         lassign [dict get $trunk_x $name] left1 left2
         lassign [dict get $trunk_x [nap::other_side $name]] other1 other2
@@ -446,25 +588,16 @@ proc nap::caparray {cell params} {
         nap::paint metal2 $left1 $jy1 [expr {$mirror - $other1}] $jy2
         lappend ports [list $name metal2 [expr {$mirror / 2 - 100}] $jy1 [expr {$mirror / 2 + 100}] $jy2]
     }
-    for {set band 0} {$band < $bands} {incr band} {
-        set name [dict get $bus_net $band]
-        lassign [dict get $vertical_x $name] left1 left2
-        lassign [dict get $vertical_x [nap::other_side $name]] other1 other2
-        lassign [dict get $track_y $name] ty1 ty2
-        set overhang [nap::i 0.5]
-        nap::paint metal5 [expr {$left1 - $overhang}] $ty1 [expr {$mirror - $other1 + $overhang}] $ty2
-        lappend ports [list $name metal5 [expr {$mirror / 2 - 100}] $ty1 [expr {$mirror / 2 + 100}] $ty2]
-    }
 
     # Substrate tap ring around everything, tied to the dummy ring
-    set outer_vertical [expr {$vertical_right - ($bands - 1) * $vertical_pitch - $vertical_width}]
+    set outer_trunk [expr {$trunk_right - ([llength $driven] - 1) * $trunk_pitch - $trunk_width}]
     set ring_width [nap::i 1.0]
     set margin [nap::i 1.5]
-    set rx1 [expr {$outer_vertical - $margin - $ring_width}]
+    set rx1 [expr {$outer_trunk - $margin - $ring_width}]
     set rx2 [expr {$mirror - $rx1}]
     set last_join [lindex [dict get $join_y [lindex $driven end]] 0]
     set ry1 [expr {$last_join - $margin - $ring_width}]
-    set ry2 [expr {$track_base + ($bands - 1) * $m5_pitch + $m5_width + $margin + $ring_width}]
+    set ry2 [expr {$track_base + ([llength $track_order] - 1) * $m5_pitch + $m5_width + $margin + $ring_width}]
     nap::tap_ring p $rx1 $ry1 $rx2 $ry2 $ring_width
     set tie_y1 [expr {-$pitch_y - [nap::i 0.15]}]
     set tie_y2 [expr {$tie_y1 + [nap::i 0.3]}]

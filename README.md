@@ -23,14 +23,28 @@ The array holds the front end's eight capacitors in 50 fF MIM units (cap_mim_m3_
 
 | Port | Layer | Connects |
 |---|---|---|
-| XP, XN | metal 5, north | top plates of C3 and C4 (A1 summing nodes) |
-| YP, YN | metal 5, north | top plates of C1 and C2 (A2 summing nodes) |
+| XP, XN | metal 5, north (P ports left of the centre line, N ports at their mirror images) | top plates of C3 and C4 (A1 summing nodes) |
+| YP, YN | metal 5, north (P ports left of the centre line, N ports at their mirror images) | top plates of C1 and C2 (A2 summing nodes) |
 | INP, INN | metal 2, south | bottom plates of C3 |
 | OUTP, OUTN | metal 2, south | bottom plates of C1 |
 | V2P, V2N | metal 2, south | bottom plates of C2 on the same side, and of C4 on the other side |
 | VSS | metal 3 | dummy units and the substrate ring |
 
 The units sit in four bands of two rows, with the summing bus of each band between its rows. Each band is split at the vertical centre line into a P half and an N half that are mirror images, and the upper two bands are the point images of the lower two. Every capacitor's centroid therefore lies at the array centre, except for one unpaired unit of C2, which moves its centroid 0.031 pitch. A ring of dummy units tied to VSS surrounds the array, and a substrate tap ring surrounds everything.
+
+The summing buses leave each half through the ring column to metal 4 columns beside it, and metal 5 tracks above the array join the two halves of each net. Every shape on the summing nets is drawn on the left half and mirrored with P and N exchanged, so XP and XN see the same neighbours, and YP and YN likewise. Only the two track swaps on the centre line are not mirrored. There each net of a pair comes down to metal 4 and passes one metal 3 jumper. VSS separates the X and Y groups everywhere, with a line in the row gap between the bands, a shield column between the X and Y columns, a metal 4 bar under the X track where the Y columns pass beneath it on metal 3, and a metal 5 track between the X and Y tracks. The driven trunks run outside the summing columns, and metal 3 on VSS covers their exit tracks where they pass under the columns.
+
+The caps bench also reads the total capacitance of each summing net with every other terminal at AC ground. It prints both totals of each pair, their differences (`caps.dcx_ff`, `caps.dcy_ff`), the four couplings from OUTP and OUTN to XP and XN, and the largest of them (`caps.cf_out_ff`), which adds to Cf. A net that reads open leaves its figure at 1e6 fF. The project's row caps_dcx holds `caps.dcx_ff` to 0.5 fF, because the front end reaches its 60 dB CMRR row at 1.7 fF.
+
+| Figure | Earlier layout | This layout |
+|---|---|---|
+| caps.dcx_ff | 1.598 fF | 0.033 fF |
+| caps.dcy_ff | 1.128 fF | 0.036 fF |
+| caps.cf_out_ff | 0.158 fF | 0.017 fF |
+| XP–YP, extracted | 20.74 fF | 0.11 fF |
+| Area | 16850 um² | 17893 um² |
+
+The figures come from `signoff sim signoff/primitives.toml caps` at all eleven corners for this layout, and at tt_27, ff_0 and ss_70 for the earlier one with the same bench. They do not change with the corner. Note that XP–XN is 12.4 fF, because the X tracks run side by side. It loads the summing nodes differentially and adds about 1 % to the noise gain.
 
 The parameters are `w` and `l` (unit plate in um, 2 to 30, on a 0.01 um grid) and the unit counts `C1` to `C4` per side. A count whose centroid would lie more than 0.1 pitch from the centre stops the build.
 
@@ -76,13 +90,33 @@ Two pseudo-resistors (P and N). Each is two diode-connected pfet_g5v0d10v5 of 0.
 
 | Port | Connects |
 |---|---|
-| AP, BP | outer terminals of the P element |
-| AN, BN | outer terminals of the N element |
+| AP, BP | outer terminals of the P element (BP faces the summing node) |
+| AN, BN | outer terminals of the N element (BN faces the summing node) |
 | VSS | substrate ring |
 
-The pseudores bench holds every terminal at VDD/2 and reads each element by AC at 1 mHz (resistance from the in-phase current) and at 1 kHz (capacitance across). It prints the lower resistance, the larger capacitance and each element's currents at plus and minus 0.1 V and 1 V. An element that passes no in-phase current at 1 mHz leaves every figure at a value that fails its row. In the run of `signoff run signoff/primitives.toml` the lowest resistance was 2.18 Tohm (fs, 70 C) and the largest capacitance 0.39 fF (sf, 0 C). At 0 C the resistance reads about 2000 Tohm because gmin (1e-15 S) holds it there.
+The pseudores bench holds every terminal at VDD/2 and reads each element by AC at 1 mHz (resistance from the in-phase current) and at 1 kHz (capacitance across). The element carries the output signal, because its other end is a virtual ground, so the bench reads the resistance again with 0.25 V and 0.5 V across each element, both signs (A above B for a positive value). It prints every reading with the lowest at each voltage (`pseudores.r_250mv_tohm`, `pseudores.r_500mv_tohm`), and each element's currents at plus and minus 0.1 V and 1 V. Every worst-of figure starts at a value that fails its row and is set only when every reading it picks from was made, and the bench names the element it can't read. An operating point that does not converge stops the run with an ngspice error and no figure.
 
-The element was chosen over the gate-to-outer-terminal element of the plan's Req table, which has less capacitance but is two diodes that meet at their anodes. That element passes no more than a few aA at any voltage, so after a large input step the front end would stay saturated for hours. The project's row pseudores_recovery therefore holds the smallest current at 1 V across either element to at least 0.1 pA, which removes the 80 fC of a 50 mV input step in under a second. That ends only the saturated phase. The output then settles with the time constant Req (C1 C4 / C2 + Cf), which the block's step row judges. The drawn element gave 0.17 pA at sf, 0 C, its worst corner.
+The extraction holds no n-well-to-substrate diode. The bench therefore places the PDK's ps2nw diode at one drawn well on the B side (3.44 × 1.16 um, 3.9904 um² and 9.2 um) and prints its leakage (`pseudores.well_leak_fa`). It then steps B below A until each element carries that leakage and prints the voltage across it (`pseudores.well_offset_mv`, the larger of the pair). The element's current is the integral of its 1 mHz conductance, because ngspice leaves tens of aA of round-off in the DC current of the PDK's device.
+
+The table gives the figures of `signoff sim signoff/primitives.toml pseudores --corner NAME` at gmin 1e-18 S, with P and N equal to three figures except where two values are given.
+
+| Corner | r_tohm (Tohm) | r_250mv (Tohm) | r_500mv (Tohm) | cf (fF) | i_1v_min (pA) | well_leak (fA) | well_offset (mV) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 674.9 / 675.5 | 124.1 | 6.51 | 0.337 / 0.342 | 6.123 | 0.0382 | 24.62 |
+| tt_0 | 15385 | 2519 | 108.3 | 0.350 / 0.351 | 0.6085 | 0.00030 | 3.385 / 3.323 |
+| tt_70 | 12.03 | 2.452 | 0.1736 | 0.322 / 0.323 | 119.0 | 19.88 | 173.4 |
+| ss_0 | no operating point | | | | | | |
+| ss_70 | 29.25 | 4.689 | 0.3098 | 0.348 / 0.349 | 70.43 | 19.88 | 247.3 |
+| ff_0 | 4249 / 4218 | 880.8 | 48.71 | 0.333 / 0.331 | 1.188 | 0.00030 | 1.151 / 1.150 |
+| ff_70 | 4.546 | 1.246 | 0.0971 | 0.324 | 201.0 | 19.88 | 86.08 |
+| sf_0 | no operating point | | | | | | |
+| sf_70 | 45.12 | 7.381 | 0.4883 | 0.359 | 43.79 | 19.88 | 291.2 |
+| fs_0 | 1602 / 1609 | 357.6 | 23.52 | 0.318 | 2.234 | 0.00030 | 0.463 / 0.462 |
+| fs_70 | 2.179 | 0.7007 | 0.0593 | 0.297 / 0.316 | 322.4 | 19.88 | 41.52 |
+
+At ss, 0 C and sf, 0 C ngspice finds no operating point at gmin 1e-18 or 1e-17 S, so signoff/primitives.toml sets 1e-16 S, the lowest value at which every corner converges. At 1e-16 S those two corners read 14889 and 17323 Tohm, 4941 and 7555 Tohm at 0.25 V, 0.37 and 0.39 fF, and 0.31 and 0.17 pA at 1 V. The drawn element, the only one run, meets the project's row pseudores_offset with 0.70 Tohm at fs, 70 C, its lowest corner, so it was kept. There the high-pass corner is 8.8 Hz at zero bias, 27 Hz at 0.25 V and 323 Hz at 0.5 V. Note that at 70 C the well leakage (19.9 fA) alone sets 42 to 291 mV across the element, and the row at 0.25 V does not include that offset. The settling after a step follows Req (C1 C4 / C2 + Cf), from 0.018 s at fs, 70 C to 128 s at tt, 0 C.
+
+The element was chosen over the gate-to-outer-terminal element of the plan's Req table, which has less capacitance but is two diodes that meet at their anodes. That element passes no more than a few aA at any voltage, so after a large input step the front end would stay saturated for hours. The project's row pseudores_recovery therefore holds the smallest current at 1 V across either element to at least 0.1 pA, which removes the 80 fC of a 50 mV input step in under a second. That ends only the saturated phase. The output then settles with the time constant Req (C1 C4 / C2 + Cf), which the block's step row judges. The drawn element gave 0.61 pA at tt, 0 C at gmin 1e-18 S, and 0.17 pA at sf, 0 C at 1e-16 S.
 
 ## Tools
 
@@ -99,7 +133,7 @@ Two commands do all the set-up on a fresh machine.
 
 `make` alone builds every GDS under build/gds/ from layout/*.tcl, with Magic in batch and the PDK's magicrc. Each cell builds in its own folder under build/run/, so `make -j` is safe. `make check` runs the layout checks on the built cells.
 
-The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limits.toml and signoff/pump.limits.toml are equal copies of the locked files, and each is included by the configuration of its name. Every configuration sets gmin to 1e-15 in its `[spice]` options, because ngspice's default of 1e-12 S caps a pseudo-resistor at about 1.5 Tohm.
+The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limits.toml and signoff/pump.limits.toml are equal copies of the locked files, and each is included by the configuration of its name. Every configuration sets gmin to 1e-18 S in its `[spice]` options, or the lowest value at which its benches converge. ngspice's default of 1e-12 S caps a pseudo-resistor at about 1.5 Tohm, and 1e-15 S still holds the element at its own floor at the cold corners (1934 Tohm at ss, 0 C) and lowers it by a quarter at tt, 27 C. signoff/primitives.toml keeps 1e-16 S, because the pseudores bench finds no operating point at ss, 0 C and sf, 0 C below it. The element's DC current there is under ngspice's round-off of about 1e-17 A.
 
 ## Sizing
 
