@@ -243,3 +243,63 @@ mirror errors of 0.17 % and 0.64 % at ff, 70 C (``signoff sim`` on each bench).
      - ``tests/test_sizing.py`` compares the crossing with a nodal solution and the saturation voltage with a
        second reading of the same unit. The noise of A2's plain sinks is counted as white noise only, which
        a single-device run shows to be low, and that test stays as a listed miss.
+
+Amplifier design
+----------------
+
+These cases were found while A1, A2 and their bias were drawn as schematics and held to their benches.
+
+.. list-table:: Cases found in the amplifier design
+   :header-rows: 1
+   :widths: 32 32 36
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The kit's pfet_g5v0d10v5 model gives an impact-ionisation substrate current (isub) that depends
+       strongly on the length bin and the corner, and it leaves the drain on top of the channel current.
+       The 200/2 um pair read 3.64 % of its drain current at ff, 0 C with 1.6 V from source to drain
+       (``make sizing``). A1's folding node carries only a sixth of the device current, and in a design
+       study outside the repository, with the first common-mode feedback, A1's output common mode sat at
+       2.43 V instead of 1.8 V at ff, 0 C with that pair.
+     - ``sizing/device.sp`` reads isub of every candidate at ff, 3.6 V, 0 C and 70 C, and the sizing script
+       takes neither pair from a candidate whose isub exceeds 1 % of its drain current. A1's pair is now
+       100/4 um, with the same W·L and so the same 0.849 mV hand sigma.
+     - ``tests/test_sizing.py``: candidates just past and just inside 1 % in both orders, the worse corner in
+       both orders, and missing or garbled rows. The deck's isub matches the drain current less the source
+       current of a separate run within 1 %. ``signoff run signoff/primitives.toml``: nap_pair at 100/4 um
+       passes drc, lvs, pex and pair_offset_sigma (0.918 mV over 30 samples, 0.847 mV over 200 with
+       ``signoff sim``).
+   * - A1's folded branch (100 nA) is the difference of the sinks' 700 nA and the pair's 600 nA, and the
+       tail mirror multiplies the mismatch of its single input unit by 12. With only the triode devices
+       as common-mode feedback, the output common mode moved from −975 to +538 mV over 30 samples and 12 of
+       them fell under 72 dB of DC gain (``signoff sim signoff/bioamp.toml ota1 --samples 30`` on that
+       version). A2 moved from −1198 to +358 mV.
+     - Two NMOS pairs in each amplifier compare each output with VCM, and their VCM sides draw the replica
+       load's current, so the replica follows the outputs' common mode with the gain of a differential pair.
+     - ``signoff sim signoff/bioamp.toml ota1 --samples 30``: 27 of 29 readable samples within ±100 mV, one
+       at −591 mV with 54.8 dB, where the mismatch exceeds the pairs' range (``signoff/pending``). A2 stays
+       within −46 to +40 mV.
+   * - The plan gives the differential gain as negative at DC. INP folds to OUTN, so each input inverts to
+       its own output, and the inductor loop of the benches is negative only when the gain is positive
+       (A1 read +2.08·10^5 at 1 Hz, tt, 27 C).
+     - The benches require a positive in-phase gain at their reading and measure the margin from a DC phase
+       of 0°.
+     - ota_a1_inverted and ota_a2_inverted give an error and no figure.
+   * - ngspice's inoise_total scales each step by the gain at its upper end, and read 13.17 uVrms for a
+       1 Mohm resistor whose noise is 12.87 uVrms.
+     - The benches integrate the input noise density themselves.
+     - The noise cases of ``tests/test_ota_benches.py`` hold 12.868 uVrms to 1 %.
+   * - With gmin stepping and the default pivrel, a 1e12 H inductor with 1 F of coupling read garbage phase
+       above a few kHz and 0.45 mV of false common mode on a behavioural amplifier. A direct Newton step
+       ended ngspice in 2 of 30 A1 mismatch samples. At 1 Hz the inductor is only 72 times A2's output
+       resistance.
+     - 1 mF coupling, pivrel 0.1, operating points started with gmin stepping, A2 read at 10 Hz, and each
+       bench stops when the inductor is under 100 times the output resistance.
+     - The behavioural cases read within 0.01°, and the inductor_inside and inductor_past cases (ratios
+       101 and 99) pass and stop.
+   * - The schematic of nap_pseudores had no junction areas, and the element conducts through its
+       junctions. Without them it reads 7 Tohm at tt, 27 C at gmin 1e-18 S instead of 675 Tohm, so a block
+       simulated on the schematic would show a high-pass corner near 3 Hz instead of 0.03 Hz.
+     - netlist/nap_pseudores.spice gives the drawn areas (0.1218 um², 1.42 um), and LVS still matches.
+     - ``signoff run signoff/primitives.toml --only lvs`` with the areas in place.

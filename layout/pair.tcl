@@ -1,7 +1,7 @@
 # Common-centroid PMOS input pair
 
 proc nap::pair_defaults {} {
-    return {w 12.5 l 2 nf 2 units 8}
+    return {w 6.25 l 4 nf 2 units 8}
 }
 
 # Check the parameters and return the complete set

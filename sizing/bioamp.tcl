@@ -28,8 +28,10 @@ namespace eval sizing {
     variable load 1e-12
     variable a1_output 0.05e-12
     variable gm_margin 1.1
+    variable tail_units 12
     variable offset_max 1e-3
     variable offset_design 0.85e-3
+    variable substrate_max 0.01
     variable fold_fraction 0.1
     variable degeneration 0.5
     variable a2_fraction 0.2
@@ -233,8 +235,9 @@ proc sizing::greatest {items key} {
 }
 
 # Read the device table that make sizing writes from sizing/device.sp
-#   Returns a dict with devices (W,L -> rows hot or cold, each a list of numbers)
-#   and saturation (TYPE,W,L -> rows of current, gate voltage and saturation voltage)
+#   Returns a dict with devices (W,L -> rows hot or cold, each a list of numbers),
+#   saturation (TYPE,W,L -> rows of current, gate voltage and saturation voltage)
+#   and substrate (W,L -> rows hot or cold at ff, each with current and isub)
 proc sizing::read_devices {path} {
     if {![file readable $path]} {
         error "no device table at $path (run make sizing)"
@@ -244,6 +247,7 @@ proc sizing::read_devices {path} {
     close $file
     set devices [dict create]
     set saturation [dict create]
+    set substrate [dict create]
     set number 0
     foreach line $lines {
         incr number
@@ -262,6 +266,20 @@ proc sizing::read_devices {path} {
             continue
         }
 
+        # Read a substrate-current row of an input pair candidate at ff
+        if {$kind in {hot cold} && [lindex $fields 1] eq "ff"} {
+            if {[llength $fields] != 6} {
+                error "$path:$number: unreadable line: $line"
+            }
+            set values [sizing::numbers $path $number [lrange $fields 2 end]]
+            if {[lindex $values 3] < 0} {
+                error "$path:$number: negative substrate current: $line"
+            }
+            set key [format "%g,%g" [lindex $values 0] [lindex $values 1]]
+            dict lappend substrate $key [concat $kind [lrange $values 2 end]]
+            continue
+        }
+
         # Read a row of an input pair candidate
         set widths {hot 10 cold 5}
         if {![dict exists $widths $kind] || [llength $fields] != [dict get $widths $kind]} {
@@ -274,7 +292,29 @@ proc sizing::read_devices {path} {
     if {[dict size $devices] == 0} {
         error "$path holds no devices"
     }
-    return [dict create devices $devices saturation $saturation]
+
+    # Check that every candidate has its ff rows, and no ff row lacks a candidate
+    dict for {key rows} $devices {
+        foreach kind {hot cold} {
+            set count 0
+            if {[dict exists $substrate $key]} {
+                foreach row [dict get $substrate $key] {
+                    if {[lindex $row 0] eq $kind} {
+                        incr count
+                    }
+                }
+            }
+            if {$count < 2} {
+                error "$path has too few $kind substrate-current rows at ff for [string map {, /} $key] um"
+            }
+        }
+    }
+    dict for {key rows} $substrate {
+        if {![dict exists $devices $key]} {
+            error "$path holds substrate-current rows for [string map {, /} $key] um but no candidate rows"
+        }
+    }
+    return [dict create devices $devices saturation $saturation substrate $substrate]
 }
 
 # Convert the fields of one line, stopping at the first that is not a finite number
@@ -378,6 +418,53 @@ proc sizing::candidate {w l rows {id {}}} {
         device_noise $device_noise vsg_cold $vsg_cold offset [sizing::offset_sigma $w $l]]
 }
 
+# Substrate current at ff against the drain current, the worse of 70 C and 0 C
+#   Returns the keys substrate (isub / id) and substrate_corner, for a dict merge
+proc sizing::screen {substrate w l id} {
+    sizing::positive current $id
+    set key [format "%g,%g" $w $l]
+    if {![dict exists $substrate $key]} {
+        error "no substrate-current rows for $w/$l um"
+    }
+    set corners {}
+    foreach {kind corner} {hot ff_70 cold ff_0} {
+        set points {}
+        foreach row [dict get $substrate $key] {
+            if {[lindex $row 0] eq $kind} {
+                lappend points [lrange $row 1 end]
+            }
+        }
+        set isub [sizing::interpolate $points 0 1 $id]
+        if {[llength $points] < 2 || $isub eq ""} {
+            error [format "%g/%g um at %.3g uA lies outside its substrate-current rows at %s" $w $l [expr {$id * 1e6}] $corner]
+        }
+        lappend corners [dict create corner $corner ratio [expr {$isub / $id}]]
+    }
+    set worst [sizing::greatest $corners ratio]
+    return [dict create substrate [dict get $worst ratio] substrate_corner [dict get $worst corner]]
+}
+
+# Whether a candidate passes the substrate-current screen
+proc sizing::screened {candidate} {
+    variable substrate_max
+    return [expr {[sizing::not_negative "substrate current" [dict get $candidate substrate]] <= $substrate_max}]
+}
+
+# Screen result for a table cell
+proc sizing::screen_text {candidate} {
+    variable substrate_max
+    set text [format "%.3g at %s" [expr {[dict get $candidate substrate] * 100.0}] [dict get $candidate substrate_corner]]
+    if {![sizing::screened $candidate]} {
+        append text [format ", over %g %%" [expr {$substrate_max * 100.0}]]
+    }
+    return $text
+}
+
+# Screen result for a row of the report
+proc sizing::screen_value {candidate} {
+    return [format "%.3g %% of Id at %s" [expr {[dict get $candidate substrate] * 100.0}] [dict get $candidate substrate_corner]]
+}
+
 # Input noise of one amplifier from 10 Hz to 10 kHz at the hot corner
 #   Both input devices, the two sinks (degenerated in A1, plain in A2) and the two folded loads
 proc sizing::input_noise {id gm device_noise degenerated} {
@@ -443,8 +530,9 @@ proc sizing::raise {total term} {
 }
 
 # A2 input pair candidates at A2's current, from the same single-device runs
-proc sizing::a2_candidates {devices id} {
+proc sizing::a2_candidates {table id} {
     sizing::positive "A2 current" $id
+    set devices [dict get $table devices]
     set candidates {}
     dict for {key rows} $devices {
         lassign [split $key ,] w l
@@ -460,12 +548,14 @@ proc sizing::a2_candidates {devices id} {
         set cin [sizing::interpolate $hot 0 3 $id]
         set device_noise [sizing::interpolate $hot 0 6 $id]
         if {$gm eq "" || $cin eq "" || $device_noise eq ""} continue
-        lappend candidates [dict create w $w l $l id $id gm $gm cin $cin device_noise $device_noise]
+        set candidate [dict create w $w l $l id $id gm $gm cin $cin device_noise $device_noise]
+        lappend candidates [dict merge $candidate [sizing::screen [dict get $table substrate] $w $l $id]]
     }
     return $candidates
 }
 
 # A2 pair with the least Cin2 whose own noise raises the front end by at most a2_raise_max
+# and whose substrate current passes the screen
 #   Returns the candidate with its noise, or an empty string when none fits
 proc sizing::choose_a2 {pair candidates} {
     variable a2_raise_max
@@ -474,7 +564,7 @@ proc sizing::choose_a2 {pair candidates} {
         set noise [sizing::front_noise $pair $candidate]
         dict set candidate noise $noise
         dict set candidate raise [dict get $noise raise]
-        if {[dict get $noise raise] <= $a2_raise_max} {
+        if {[dict get $noise raise] <= $a2_raise_max && [sizing::screened $candidate]} {
             lappend fitting $candidate
         }
     }
@@ -554,6 +644,7 @@ proc sizing::report {table} {
     variable f_lp_min
     variable offset_max
     variable offset_design
+    variable substrate_max
     variable fold_fraction
     variable degeneration
     variable a2_fraction
@@ -573,6 +664,7 @@ proc sizing::report {table} {
     variable unit
     variable pi
     variable band
+    variable tail_units
 
     set devices [dict get $table devices]
     set rows {}
@@ -595,8 +687,9 @@ proc sizing::report {table} {
         lassign [split $key ,] w l
         set pair [sizing::candidate $w $l $device_rows]
         if {[dict get $pair feasible]} {
+            set pair [dict merge $pair [sizing::screen [dict get $table substrate] $w $l [dict get $pair id]]]
             set a2_id [expr {$a2_fraction * [dict get $pair id]}]
-            set a2_list [sizing::a2_candidates $devices $a2_id]
+            set a2_list [sizing::a2_candidates $table $a2_id]
             set a2 [sizing::choose_a2 $pair $a2_list]
             if {[llength $a2_list] == 0} {
                 dict set pair feasible 0
@@ -614,12 +707,12 @@ proc sizing::report {table} {
     set eligible {}
     foreach pair $candidates {
         # Margin under the 1 mV row for an estimate from 30 samples
-        if {[dict get $pair feasible] && [dict get $pair offset] <= $offset_design} {
+        if {[dict get $pair feasible] && [dict get $pair offset] <= $offset_design && [sizing::screened $pair]} {
             lappend eligible $pair
         }
     }
     if {[llength $eligible] == 0} {
-        error "no candidate meets the gm floor, the offset limit and the A2 rule"
+        error "no candidate meets the gm floor, the offset limit, the substrate-current screen and the A2 rule"
     }
     set pair [sizing::least $eligible noise]
     set w [dict get $pair w]
@@ -631,10 +724,12 @@ proc sizing::report {table} {
 
     lappend rows [sizing::row "A1 load CL (output load, C1, A1 output)" [format "%.2f pF" [expr {[dict get $pair cl] * 1e12}]]]
     lappend rows [sizing::row "gm1 floor at Cin1 of the chosen pair" [format "%.2f uS" [expr {[sizing::gm_floor $f_lp_min [dict get $pair cl] $am $c3 $c4 $cin] * 1e6}]] "10 % margin on top"]
-    lappend rows [sizing::row "Input pair, W/L" [format "%g/%g um" $w $l] "least noise with offset sigma at most 0.85 mV"]
+    set screen_note [format "isub at ff, Vsd = 1.6 V, at most %g %% of Id" [expr {$substrate_max * 100.0}]]
+    lappend rows [sizing::row "Input pair, W/L" [format "%g/%g um" $w $l] "least noise with offset sigma at most 0.85 mV, $screen_note"]
     lappend rows [sizing::row "Input device current, ss 70 C" [format "%.3f uA" [expr {$id * 1e6}]]]
     lappend rows [sizing::row "Input device gm, ss 70 C" [format "%.2f uS" [expr {[dict get $pair gm] * 1e6}]]]
     lappend rows [sizing::row "Cin1 (gate capacitance of one device)" [format "%.3f pF" [expr {$cin * 1e12}]]]
+    lappend rows [sizing::row "Substrate current of one device at ff, Vsd = 1.6 V" [sizing::screen_value $pair]]
     lappend rows [sizing::row "Offset sigma of the pair" [format "%.3f mV of %.0f mV" [expr {[dict get $pair offset] * 1e3}] [expr {$offset_max * 1e3}]] "sqrt(2) x 12 mV um / sqrt(W L)"]
     set f_lp_paper [sizing::f_lp_paper [dict get $pair gm] [dict get $pair cl] $am]
     lappend rows [sizing::row "Low-pass corner, Zhao et al. equation (8)" [format "%.0f Hz" $f_lp_paper] "leaves out the noise gain"]
@@ -647,9 +742,10 @@ proc sizing::report {table} {
 
     # Noise of A2 and its own input pair
     lappend rows [sizing::row "A2 input pair, W/L" [format "%g/%g um" [dict get $a2 w] [dict get $a2 l]] \
-        [format "least Cin2 whose pair raises the noise without Req by at most %.1f uVrms" [expr {$a2_raise_max * 1e6}]]]
+        [format "least Cin2 whose pair raises the noise without Req by at most %.1f uVrms, %s" [expr {$a2_raise_max * 1e6}] $screen_note]]
     lappend rows [sizing::row "A2 input device current and gm, ss 70 C" [format "%.3f uA, %.2f uS" [expr {[dict get $a2 id] * 1e6}] [expr {[dict get $a2 gm] * 1e6}]] "a fifth of the A1 device current"]
     lappend rows [sizing::row "Cin2 (gate capacitance of one A2 device)" [format "%.3f pF" [expr {[dict get $a2 cin] * 1e12}]]]
+    lappend rows [sizing::row "Substrate current of one A2 device at ff, Vsd = 1.6 V" [sizing::screen_value $a2]]
     lappend rows [sizing::row "A2 input noise Vn2, 10 Hz to 10 kHz" [format "%.2f uVrms (pair %.2f)" [expr {[dict get $noise a2] * 1e6}] [expr {[dict get $noise a2_pair] * 1e6}]] \
         "pair, plain sinks, folded loads, mirrors white only"]
     lappend rows [sizing::row "Noise gain of A2 (C1 + C2 + Cin2) C4/(C2 C3)" [format "%.4f" [dict get $noise gain2]] "Cin2 of the A2 pair"]
@@ -695,7 +791,19 @@ proc sizing::report {table} {
     lappend rows [sizing::row "A1 current (pair and folded branches)" [format "%.2f uA" [expr {$a1_current * 1e6}]]]
     lappend rows [sizing::row "A2 current, a fifth of A1" [format "%.2f uA" [expr {$a2_current * 1e6}]]]
     set ratio [expr {round(2.0 * $id / $ibias)}]
-    lappend rows [sizing::row "Tail mirror ratio to IBIAS" [format "%d (tail %.2f uA)" $ratio [expr {$ratio * $ibias * 1e6}]] "nap_mirror"]
+    lappend rows [sizing::row "Tail mirror ratio to IBIAS, from the gm floor" [format "%d (tail %.2f uA)" $ratio [expr {$ratio * $ibias * 1e6}]]]
+
+    # Pair at the tail that nap_mirror draws
+    # Its output unit count must be even, so it draws 12 units, not the ratio above.
+    set drawn [sizing::candidate $w $l [dict get $devices "$w,$l"] [expr {$tail_units * $ibias / 2.0}]]
+    if {![dict get $drawn feasible]} {
+        error [format "the drawn tail of %d units lies outside the table of %g/%g um" $tail_units $w $l]
+    }
+    set gm_floor [sizing::gm_floor $f_lp_min [dict get $drawn cl] $am $c3 $c4 [dict get $drawn cin]]
+    lappend rows [sizing::row "Tail drawn by nap_mirror" [format "%d units, %.2f uA" $tail_units [expr {$tail_units * $ibias * 1e6}]] "even unit count"]
+    lappend rows [sizing::row "Input device gm and f_lp at the drawn tail, ss 70 C" \
+        [format "%.2f uS, %.0f Hz" [expr {[dict get $drawn gm] * 1e6}] [dict get $drawn f_lp]] \
+        [format "%+.0f %% against the gm floor without margin" [expr {([dict get $drawn gm] / $gm_floor - 1.0) * 100.0}]]]
     lappend rows [sizing::row "IBIAS and three mirror branches" [format "%.2f uA" [expr {$bias_current * 1e6}]]]
     lappend rows [sizing::row "Supply current" [format "%.2f uA of 4 uA" [expr {$total_current * 1e6}]]]
 
@@ -769,7 +877,7 @@ proc sizing::report {table} {
 
     # A2 candidates beside the chosen A1 pair, for the report
     set a2_table {}
-    foreach candidate [sizing::a2_candidates $devices $a2_id] {
+    foreach candidate [sizing::a2_candidates $table $a2_id] {
         dict set candidate noise [sizing::front_noise $pair $candidate]
         lappend a2_table $candidate
     }
@@ -779,6 +887,7 @@ proc sizing::report {table} {
 # Print the table and write the report
 proc sizing::main {arguments} {
     variable a2_raise_max
+    variable substrate_max
     if {[llength $arguments] != 2} {
         error "usage: bioamp.tcl DEVICE_TABLE REPORT.rst"
     }
@@ -793,22 +902,24 @@ proc sizing::main {arguments} {
         lassign $row label value note
         puts [format "  %-56s %-32s %s" $label $value $note]
     }
-    puts "sizing: A1 candidates (W/L um, current uA, Cin1 pF, offset mV, noise uVrms without Req)"
+    puts "sizing: A1 candidates (W/L um, current uA, Cin1 pF, offset mV, noise uVrms without Req, isub % of Id at ff)"
     foreach pair $candidates {
         if {[dict get $pair feasible]} {
-            puts [format "  %6g/%-3g %7.3f %7.3f %7.3f %7.2f" [dict get $pair w] [dict get $pair l] \
+            puts [format "  %6g/%-3g %7.3f %7.3f %7.3f %7.2f  %s" [dict get $pair w] [dict get $pair l] \
                 [expr {[dict get $pair id] * 1e6}] [expr {[dict get $pair cin] * 1e12}] \
-                [expr {[dict get $pair offset] * 1e3}] [expr {[dict get $pair noise] * 1e6}]]
+                [expr {[dict get $pair offset] * 1e3}] [expr {[dict get $pair noise] * 1e6}] [sizing::screen_text $pair]]
+        } elseif {[dict exists $pair substrate]} {
+            puts [format "  %6g/%-3g %s, %s" [dict get $pair w] [dict get $pair l] [dict get $pair reason] [sizing::screen_text $pair]]
         } else {
             puts [format "  %6g/%-3g %s" [dict get $pair w] [dict get $pair l] [dict get $pair reason]]
         }
     }
-    puts "sizing: A2 candidates (W/L um, gm uS, Cin2 pF, Vn2 uVrms, rise uVrms by the pair)"
+    puts "sizing: A2 candidates (W/L um, gm uS, Cin2 pF, Vn2 uVrms, rise uVrms by the pair, isub % of Id at ff)"
     foreach candidate $a2_table {
         set noise [dict get $candidate noise]
-        puts [format "  %6g/%-3g %7.2f %7.3f %7.2f %7.3f" [dict get $candidate w] [dict get $candidate l] \
+        puts [format "  %6g/%-3g %7.2f %7.3f %7.2f %7.3f  %s" [dict get $candidate w] [dict get $candidate l] \
             [expr {[dict get $candidate gm] * 1e6}] [expr {[dict get $candidate cin] * 1e12}] \
-            [expr {[dict get $noise a2] * 1e6}] [expr {[dict get $noise raise] * 1e6}]]
+            [expr {[dict get $noise a2] * 1e6}] [expr {[dict get $noise raise] * 1e6}] [sizing::screen_text $candidate]]
     }
 
     # Report
@@ -820,6 +931,12 @@ proc sizing::main {arguments} {
     puts $out "single-device table that ``sizing/device.sp`` writes at the ss corner (70 C and 0 C, 3.0 V)."
     puts $out "Do not edit it by hand. Every figure below comes from that run. The relations follow"
     puts $out "Zhao et al., \"A Low-Noise Integrated Bioamplifier with Active DC Offset Suppression\", Section II."
+    puts $out "The same table holds each candidate's impact-ionisation substrate current (isub) at the ff corner"
+    puts $out "(70 C and 0 C, 3.6 V) at each of its currents, with the source fed with that current, the gate at"
+    puts $out "half the supply and the drain 1.6 V below the source. The script interpolates isub to the current"
+    puts $out "at which the candidate is used. The substrate current leaves the drain on top of the channel current"
+    puts $out "and shifts A1's output common mode, so a candidate whose isub exceeds"
+    puts $out [format "%g %% of its drain current at either temperature is not chosen, for A1 or for A2." [expr {$substrate_max * 100.0}]]
     puts $out "A saturation voltage is the magnitude of the drain-source voltage at which a unit carries 95 % of its"
     puts $out "saturated current. That current is the straight line through the unit's readings at 1.0 V and 1.5 V,"
     puts $out "so that channel-length modulation is not read as a soft knee."
@@ -838,7 +955,7 @@ proc sizing::main {arguments} {
     }
     puts $out ""
     puts $out "Candidates for the input pair at ss, 70 C, each at the current that meets the gm floor"
-    puts $out "and with its own A2 pair:"
+    puts $out "and with its own A2 pair. The last column gives isub as a percentage of Id at the worse ff corner:"
     puts $out ""
     puts $out ".. list-table::"
     puts $out "   :header-rows: 1"
@@ -848,6 +965,7 @@ proc sizing::main {arguments} {
     puts $out "     - Cin1 (pF)"
     puts $out "     - Offset sigma (mV)"
     puts $out "     - Noise without Req (uVrms)"
+    puts $out "     - isub at ff (% of Id)"
     foreach pair $candidates {
         puts $out "   * - [dict get $pair w]/[dict get $pair l]"
         if {[dict get $pair feasible]} {
@@ -855,23 +973,27 @@ proc sizing::main {arguments} {
             puts $out [format "     - %.3f" [expr {[dict get $pair cin] * 1e12}]]
             puts $out [format "     - %.3f" [expr {[dict get $pair offset] * 1e3}]]
             puts $out [format "     - %.2f" [expr {[dict get $pair noise] * 1e6}]]
+            puts $out "     - [sizing::screen_text $pair]"
         } elseif {[dict exists $pair id_max] && [dict get $pair id_max] > 0} {
             puts $out [format "     - over %g" [expr {[dict get $pair id_max] * 1e6}]]
             puts $out "     -"
             puts $out "     -"
             puts $out "     - [dict get $pair reason]"
+            puts $out "     -"
         } else {
             puts $out "     -"
             puts $out "     -"
             puts $out "     -"
             puts $out "     - [dict get $pair reason]"
+            puts $out [expr {[dict exists $pair substrate] ? "     - [sizing::screen_text $pair]" : "     -"}]
         }
     }
     puts $out ""
     puts $out [format "Candidates for the A2 input pair at ss, 70 C and %.3f uA, with the chosen input pair of A1." \
         [expr {[dict get [lindex $a2_table 0] id] * 1e6}]]
-    puts $out [format "The rise is that of the front-end noise without Req, from the A2 pair alone (limit %.1f uVrms):" \
+    puts $out [format "The rise is that of the front-end noise without Req, from the A2 pair alone (limit %.1f uVrms)," \
         [expr {$a2_raise_max * 1e6}]]
+    puts $out "and the last column gives isub as a percentage of Id at the worse ff corner:"
     puts $out ""
     puts $out ".. list-table::"
     puts $out "   :header-rows: 1"
@@ -881,6 +1003,7 @@ proc sizing::main {arguments} {
     puts $out "     - Cin2 (pF)"
     puts $out "     - A2 input noise (uVrms)"
     puts $out "     - Rise (uVrms)"
+    puts $out "     - isub at ff (% of Id)"
     foreach candidate $a2_table {
         set noise [dict get $candidate noise]
         puts $out "   * - [dict get $candidate w]/[dict get $candidate l]"
@@ -888,6 +1011,7 @@ proc sizing::main {arguments} {
         puts $out [format "     - %.3f" [expr {[dict get $candidate cin] * 1e12}]]
         puts $out [format "     - %.2f" [expr {[dict get $noise a2] * 1e6}]]
         puts $out [format "     - %.3f" [expr {[dict get $noise raise] * 1e6}]]
+        puts $out "     - [sizing::screen_text $candidate]"
     }
     close $out
     puts "sizing: wrote $report"

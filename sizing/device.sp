@@ -1,4 +1,4 @@
-Single devices for the front-end sizing, g5v0d10v5 at ss
+Single devices for the front-end sizing, g5v0d10v5 at ss and ff
 
 * Kit models linked into the run folder by make
 .lib combined/sky130.lib.spice ss
@@ -110,6 +110,49 @@ foreach current 0.025u 0.05u 0.1u 0.2u 0.4u 0.8u
   let ratio = idn / (in_mid + (in_end - in_mid) * (v(dn) - 1.0) / 0.5)
   meas dc vsat_n when ratio=0.95 cross=1
   echo "cold sat nfet 4 4 $current $vgn_text $&vsat_n"
+end
+
+* Substrate current of the pair candidates at ff, 3.6 V, with the kit's ff and low passive parameters
+* The corner is fixed when a circuit is read, so the ff circuit is typed in here as a second circuit.
+* The source is fed with each current and the drain held 1.6 V below it, about the largest |Vds| of A1's pair.
+* Rows start with hot or cold like the others, because make keeps only such lines of the log.
+circbyline Pair candidate at ff
+circbyline .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+circbyline .include combined/continuous/parameters_fet_ff.spice
+circbyline .include combined/continuous/parameters_res_low.spice
+circbyline .include combined/continuous/parameters_cap_low.spice
+circbyline .include combined/continuous/models_global.spice
+circbyline .include combined/continuous/models_fet.spice
+circbyline .param supply = 3.6 wp = 100 lp = 4
+circbyline VB b 0 {supply}
+circbyline VG g 0 {supply / 2}
+circbyline IS b s 0.1u
+circbyline ED x 0 s 0 1
+circbyline VD x d 1.6
+circbyline XM d g s b sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp}
+circbyline .end
+save @m.xm.msky130_fd_pr__pfet_g5v0d10v5[isub]
+foreach l 2 4 6
+  foreach w 2 5 10 15 25 37.5 50 75 100 150 200
+    alterparam wp = $w
+    alterparam lp = $l
+    reset
+
+    * Read isub hot and cold at each current
+    foreach celsius 70 0
+      option temp = $celsius
+      set corner = cold
+      if $celsius > 30
+        set corner = hot
+      end
+      foreach current 0.08u 0.1u 0.12u 0.15u 0.2u 0.3u 0.45u 0.6u 0.75u 0.9u 1.2u
+        destroy all
+        alter is dc = $current
+        op
+        echo "$corner ff $w $l $current $&@m.xm.msky130_fd_pr__pfet_g5v0d10v5[isub]"
+      end
+    end
+  end
 end
 .endc
 

@@ -172,6 +172,13 @@ def test_bad_inputs_fail(body, message):
     "cold sat pfet 4 4 0.1u 1.1",
     "cold sat xfet 4 4 0.1u 1.1 0.1",
     "cold sat nfet 4 4 0.1u 0.8 -inf",
+    "hot ff 200 2 0.3u",
+    "cold ff 200 2 0.3u 3.0e-12 4.0e-12",
+    "hot ff 200 2 0.3u 3.0e-12x",
+    "cold ff 200 2 0.3u nan",
+    "hot ff 200 2 0.3u inf",
+    "hot ff 200 2 0.3u -3.0e-12",
+    "warm ff 200 2 0.3u 3.0e-12",
 ])
 def test_garbled_device_table_fails(line, tmp_path):
     table = tmp_path / "device.txt"
@@ -318,9 +325,10 @@ def fitting_noise(cin, gm, rise):
     return term / (gain2(cin) * math.sqrt(2))
 
 
-def a2_candidate(name, cin, gm, rise):
-    values = {"id": 0.12e-6, "gm": gm, "cin": cin, "device_noise": fitting_noise(cin, gm, rise)}
-    return "{w " + name + " l 2 " + tcl_dict(values)[1:]
+def a2_candidate(name, cin, gm, rise, substrate=1e-5):
+    values = {"id": 0.12e-6, "gm": gm, "cin": cin, "device_noise": fitting_noise(cin, gm, rise),
+              "substrate": substrate}
+    return "{w " + name + " l 2 substrate_corner ff_0 " + tcl_dict(values)[1:]
 
 
 def chosen_a2(candidates):
@@ -343,6 +351,17 @@ def test_a2_least_cin_in_both_orders(order):
 def test_a2_rise_just_past_and_inside(rise, expected):
     candidates = [a2_candidate("5", 0.014e-12, 1.9e-6, rise), a2_candidate("25", 0.063e-12, 2.1e-6, 0.03e-6)]
     assert chosen_a2(candidates) == expected
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("substrate, expected", [
+    (0.010001, "25"),
+    (0.009999, "5"),
+])
+def test_a2_substrate_screen_just_past_and_inside(substrate, expected, order):
+    candidates = [a2_candidate("5", 0.014e-12, 1.9e-6, 0.05e-6, substrate),
+                  a2_candidate("25", 0.063e-12, 2.1e-6, 0.03e-6)]
+    assert chosen_a2(candidates if order == 0 else candidates[::-1]) == expected
 
 
 def test_a2_none_fits():
@@ -435,6 +454,121 @@ def test_missing_saturation_rows_fail(pattern, extra, message, tmp_path):
     assert not (tmp_path / "out.rst").exists()
 
 
+# Substrate-current screen at ff
+
+CURRENTS = ("0.1u", "0.3u", "1.2u")
+
+
+def screen_table(tmp_path, ratios, reverse=False):
+    """The screen case with ff rows of isub = ratio x current for each candidate and corner."""
+    lines = (CASES / "sizing_screen.txt").read_text().splitlines()
+    blocks = []
+    for width in ("200", "210"):
+        block = [line for line in lines if line.split()[1:3] == [width, "2"]]
+        hot, cold = ratios[width]
+        rows = {kind: [f"{kind} ff {width} 2 {current} {ratio * float(current[:-1]) * 1e-6:.10g}"
+                       for current in CURRENTS]
+                for kind, ratio in (("hot", hot), ("cold", cold))}
+        block += rows["cold"] + rows["hot"] if reverse else rows["hot"] + rows["cold"]
+        blocks.append(block)
+    if reverse:
+        blocks.reverse()
+    table = tmp_path / "device.txt"
+    table.write_text("\n".join(sum(blocks, []) + [line for line in lines if " sat " in line]) + "\n")
+    return table
+
+
+def run_sizing(table, tmp_path):
+    result = subprocess.run(["tclsh", str(SCRIPT), str(table), str(tmp_path / "out.rst")],
+                            capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def chosen_pair(stdout):
+    line = next(line for line in stdout.splitlines() if line.strip().startswith("Input pair, W/L"))
+    return line.split()[3]
+
+
+PAST, INSIDE, LOW = 0.010001, 0.009999, 0.005
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("ratios, expected", [
+    ({"210": (PAST, PAST), "200": (INSIDE, INSIDE)}, "200/2"),
+    ({"210": (INSIDE, INSIDE), "200": (PAST, PAST)}, "210/2"),
+    ({"210": (PAST, LOW), "200": (LOW, LOW)}, "200/2"),
+    ({"210": (LOW, PAST), "200": (LOW, LOW)}, "200/2"),
+    ({"210": (INSIDE, LOW), "200": (LOW, LOW)}, "210/2"),
+    ({"210": (LOW, INSIDE), "200": (LOW, LOW)}, "210/2"),
+])
+def test_substrate_screen_just_past_and_inside(ratios, expected, reverse, tmp_path):
+    # 210/2 is the quieter candidate and both meet the 0.85 mV offset cap
+    result = run_sizing(screen_table(tmp_path, ratios, reverse), tmp_path)
+    assert result.returncode == 0
+    assert chosen_pair(result.stdout) == expected
+
+
+def test_substrate_screen_rejects_every_candidate(tmp_path):
+    result = run_sizing(screen_table(tmp_path, {"210": (PAST, LOW), "200": (LOW, PAST)}), tmp_path)
+    assert result.returncode == 2
+    assert "the substrate-current screen" in result.stderr
+    assert not (tmp_path / "out.rst").exists()
+
+
+def test_substrate_screen_is_printed(tmp_path):
+    ratios = {"210": (PAST, LOW), "200": (LOW, INSIDE)}
+    result = run_sizing(screen_table(tmp_path, ratios), tmp_path)
+    assert result.returncode == 0
+    report = (tmp_path / "out.rst").read_text()
+    assert "     - 1 at ff_70, over 1 %" in report
+    assert "     - 1 at ff_0\n" in report
+    assert "isub at ff, Vsd = 1.6 V, at most 1 % of Id" in result.stdout
+
+
+@pytest.mark.parametrize("rows, expected", [
+    ("{hot 0.1e-6 2e-9} {hot 1e-6 2e-8} {cold 0.1e-6 1e-9} {cold 1e-6 1e-8}", "ff_70 0.02"),
+    ("{cold 0.1e-6 2e-9} {cold 1e-6 2e-8} {hot 0.1e-6 1e-9} {hot 1e-6 1e-8}", "ff_0 0.02"),
+    ("{hot 0.1e-6 1e-9} {hot 1e-6 1e-8} {cold 0.1e-6 2e-9} {cold 1e-6 2e-8}", "ff_0 0.02"),
+    ("{cold 0.1e-6 1e-9} {cold 1e-6 1e-8} {hot 0.1e-6 2e-9} {hot 1e-6 2e-8}", "ff_70 0.02"),
+])
+def test_screen_takes_the_worse_corner(rows, expected):
+    result = tcl(f"set screen [sizing::screen [dict create 100,4 {{{rows}}}] 100 4 0.55e-6]\n"
+                 "puts \"[dict get $screen substrate_corner] [dict get $screen substrate]\"")
+    assert result.returncode == 0, result.stderr
+    corner, ratio = result.stdout.split()
+    assert f"{corner} {float(ratio):.6g}" == expected
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("no_ff", "too few hot substrate-current rows at ff for 199/2 um"),
+    ("no_hot_200", "too few hot substrate-current rows at ff for 200/2 um"),
+    ("no_cold_200", "too few cold substrate-current rows at ff for 200/2 um"),
+    ("one_cold_200", "too few cold substrate-current rows at ff for 200/2 um"),
+    ("orphan", "substrate-current rows for 300/2 um but no candidate rows"),
+    ("short_range", "lies outside its substrate-current rows at ff_70"),
+])
+def test_missing_substrate_rows_fail(edit, message, tmp_path):
+    lines = (CASES / "sizing_devices.txt").read_text().splitlines()
+    drop = {
+        "no_ff": lambda line: " ff " in line,
+        "no_hot_200": lambda line: line.startswith("hot ff 200 "),
+        "no_cold_200": lambda line: line.startswith("cold ff 200 "),
+        "one_cold_200": lambda line: line.startswith("cold ff 200 ") and " 0.1u " not in line,
+        "orphan": lambda line: False,
+        "short_range": lambda line: line.startswith(("hot ff 200 2 1.2u", "hot ff 199 2 1.2u")),
+    }[edit]
+    lines = [line for line in lines if not drop(line)]
+    if edit == "orphan":
+        lines += ["hot ff 300 2 0.1u 1e-12", "hot ff 300 2 0.3u 3e-12"]
+    table = tmp_path / "device.txt"
+    table.write_text("\n".join(lines) + "\n")
+    result = run_sizing(table, tmp_path)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not (tmp_path / "out.rst").exists()
+
+
 def test_no_a2_pair_fails(tmp_path):
     # At 0.1 uA every device reads 60 uVrms, so no A2 pair keeps the rise under 0.1 uVrms
     text = (CASES / "sizing_devices.txt").read_text().replace("6.0e-08 6.0e-06", "6.0e-08 6.0e-05")
@@ -444,7 +578,7 @@ def test_no_a2_pair_fails(tmp_path):
                             capture_output=True, text=True, timeout=60)
     print(result.stdout, result.stderr)
     assert result.returncode == 2
-    assert "no candidate meets the gm floor, the offset limit and the A2 rule" in result.stderr
+    assert "no candidate meets the gm floor, the offset limit, the substrate-current screen and the A2 rule" in result.stderr
 
 
 def test_a2_current_outside_the_table_fails(tmp_path):
@@ -527,6 +661,46 @@ def test_saturation_against_second_reading(kind, current, device_run, tmp_path):
     assert vsat == pytest.approx(second, abs=0.002)
 
 
+TERMINAL_DECK = """Second reading of the substrate current, drain current less source current
+.lib {library} ff
+.temp {celsius}
+VB b 0 3.6
+VG g 0 1.8
+IS b s {current}
+ED x 0 s 0 1
+VD x d 1.6
+XM d g s b sky130_fd_pr__pfet_g5v0d10v5 w={w} l={l}
+.control
+set noaskquit
+op
+echo "excess = $&i(vd)"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("kind, w, l", [("hot", "200", "2"), ("cold", "200", "2"), ("cold", "100", "4")])
+def test_substrate_current_against_terminal_currents(kind, w, l, device_run, tmp_path):
+    folder, log = device_run
+    row = next(line.split() for line in log.splitlines() if line.startswith(f"{kind} ff {w} {l} 0.6u "))
+    isub = float(row[5])
+
+    # The drain carries the source current and isub; the rest is junction and gate leakage
+    deck = tmp_path / "terminal.sp"
+    deck.write_text(TERMINAL_DECK.format(library=kit_library(), celsius=70 if kind == "hot" else 0,
+                                         current="0.6u", w=w, l=l))
+    result = run_ngspice(deck, tmp_path)
+    assert result.returncode == 0, result.stderr
+    excess = -figures(result.stdout)["excess"] - 0.6e-6
+    print(f"{w}/{l} um {kind}: isub {isub:.4g} A, drain less source {excess:.4g} A")
+    if l == "2":
+        assert isub / 0.6e-6 > 0.01
+        assert isub == pytest.approx(excess, rel=0.01)
+    else:
+        assert 0 <= isub < 1e-4 * 0.6e-6
+        assert abs(excess) < 1e-4 * 0.6e-6
+
+
 SINK_DECK = """Plain A2 sink, nfet_g5v0d10v5 4/4 um at ss, 70 C
 .lib {library} ss
 VG g 0 0.7 ac 1
@@ -554,8 +728,8 @@ echo "total = $&inoise_total"
 @pytest.mark.xfail(strict=True, reason="listed miss: the A2 noise counts only the white noise of its plain sinks, "
                                        "and with 4/4 um nfet sinks the device run gives about twice the mirror noise")
 def test_a2_sink_noise_against_single_device(tmp_path):
-    # A2 as sized: 0.117 uA and 1.91 uS per input device, so 0.129 uA in each sink
-    a2 = {"id": 0.117e-6, "gm": 1.91e-6, "device_noise": 0.0, "cin": 0.014e-12}
+    # A2 as sized: 0.134 uA and 1.63 uS per input device, so 0.147 uA in each sink
+    a2 = {"id": 0.134e-6, "gm": 1.63e-6, "device_noise": 0.0, "cin": 0.013e-12}
     deck = tmp_path / "sink.sp"
     deck.write_text(SINK_DECK.format(library=kit_library(), current=1.1 * a2["id"]))
     result = run_ngspice(deck, tmp_path)

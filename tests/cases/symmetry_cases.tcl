@@ -41,10 +41,10 @@ proc write_pair {name groups} {
     puts $out "scale 1000 1 500000"
     foreach {drain points} $groups {
         foreach {x y} $points {
-            puts $out "device msubckt sky130_fd_pr__pfet_g5v0d10v5 $x $y [expr {$x + 1}] [expr {$y + 1}] l=400 w=2500 \"B\" \"G\" 800 0 \"$drain\" 2500 0 \"S\" 2500 0"
+            puts $out "device msubckt sky130_fd_pr__pfet_g5v0d10v5 $x $y [expr {$x + 1}] [expr {$y + 1}] l=800 w=1250 \"B\" \"G\" 1600 0 \"$drain\" 1250 0 \"S\" 1250 0"
         }
     }
-    puts $out "device msubckt sky130_fd_pr__pfet_g5v0d10v5 300 0 301 1 l=400 w=2500 \"B\" \"B\" 800 0 \"B\" 0 0 \"B\" 5000 0"
+    puts $out "device msubckt sky130_fd_pr__pfet_g5v0d10v5 300 0 301 1 l=800 w=1250 \"B\" \"B\" 1600 0 \"B\" 0 0 \"B\" 2500 0"
     close $out
 }
 

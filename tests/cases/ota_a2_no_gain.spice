@@ -1,0 +1,10 @@
+* A2 with a gain of 0.93, which never crosses unity
+.include ota_model.spice
+
+.subckt nap_ota2 INP INN OUTP OUTN VCM PG BT BN CN CP NG VDD VSS
+X1 INP INN OUTP OUTN VCM VDD VSS ota_model gm=100p ro=9.30906e9 fp2=4.56451meg cin=200f supply=0.5u
+.ends nap_ota2
+
+.subckt nap_bias IBIAS ITAIL1 BN1 BN2 PG BT CN CP NG VDD VSS
+X1 IBIAS ITAIL1 BN1 BN2 PG BT CN CP NG VDD VSS ota_bias
+.ends nap_bias
