@@ -18,6 +18,11 @@ LA2N o2p a2n 1e12
 
 .control
 set noaskquit
+
+* Find the operating point as the ota benches do: a direct Newton step, then
+* source stepping, with no gmin stepping and no transient fallback
+set strict_errorhandling
+optran 1 0 1 0 1u 0
 op
 
 * Margin from saturation, |Vds| - |Vdsat|, of one device of each kind
@@ -33,7 +38,7 @@ let a1_load_v = abs(@m.xa1.xpl1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa1
 let a1_replica_load_v = abs(@m.xa1.xpl3.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa1.xpl3.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let a1_replica_cascode_v = abs(@m.xa1.xpc3.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa1.xpc3.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let a1_cm_pair_v = abs(@m.xa1.xm2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xa1.xm2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let a1_cm_tail_v = abs(@m.xa1.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xa1.xmt1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let a1_cm_tail_v = abs(@m.xa1.xmt1_1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xa1.xmt1_1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let a2_tail_v = abs(@m.xa2.xt1_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa2.xt1_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let a2_tail_cascode_v = abs(@m.xa2.xt3_1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa2.xt3_1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let a2_pair_v = abs(@m.xa2.xa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa2.xa.msky130_fd_pr__pfet_g5v0d10v5[vdsat])

@@ -38,10 +38,13 @@ VSENSEN inn pin_n 0
 set noaskquit
 set strict_errorhandling
 
-* Start every operating point with gmin stepping, with no transient fallback
-* A direct Newton step from zero drives the voltage term of the kit's xhigh_po
-* resistor out of range in some mismatch samples, and ngspice stops there.
-optran 0 1 1 0 1u 0
+* Find the operating point by a direct Newton step, then by source stepping,
+* with no gmin stepping and no transient fallback
+* The kit's xhigh_po resistor turns negative some hundreds of volts across it,
+* and gmin stepping from zero ended at fs, 70 C on such a solution, 95 kV on
+* A1's degeneration node. Source stepping alone read another solution in the
+* AC analysis of one mismatch sample than in its op command.
+optran 1 0 1 0 1u 0
 
 * Read the load and the inductor from the netlist
 let cl = @cloadp[capacitance]

@@ -36,7 +36,12 @@ Where that test or run is not built yet, the table names what is planned, so you
      - ``sizing/bioamp.tcl`` prints both relations. ``tests/test_sizing.py`` compares the corrected relation
        with a nodal AC solution of an ideal-amplifier model of the block (gm1 = 10 uS, CL = 1.15 pF,
        Cin1 = 0.5 pF): 5033 Hz against 5226 Hz, where the paper's relation gives 6920 Hz and fails the test.
-       The ``f_lp`` row at every corner is not built yet.
+       ``tests/test_block_ac.py`` (``test_low_pass_relation_against_nodal_value``) runs the ac bench on the
+       ideal model of the block (``tests/cases/bioamp_ac_lowpass.spice``): relation 24533 Hz, nodal solution
+       24526 Hz, the bench within 1 % of both, and the paper's relation 36799 Hz, which the test holds to be
+       over 1.4 times too high. ``signoff sim signoff/bioamp.toml ac`` meets the ``f_lp`` row on the
+       schematic at every corner, 5819 Hz at worst (ff_70), where the corrected relation with the block's own
+       gm1 gives 5812 Hz (README, section nap_bioamp). The row on the extracted block is not built yet.
    * - 3
      - Two diode-connected pfet_g5v0d10v5 of W/L = 1/4 in series put 2.5 to 3.1 fF across the pseudo-resistor.
        This adds to the 8.5 fF of C1·C4/C2 and pulls the gain to 43.2 to 43.8 dB at every corner,
@@ -46,21 +51,28 @@ Where that test or run is not built yet, the table names what is planned, so you
        0.5 fF or less.
      - nap_pseudores draws the gate-to-middle element at 0.42/1.2 um and contacts each gate over the
        substrate, off the n-well of the outer terminal. The locked ``pseudores_cf`` row measured at most
-       0.39 fF over the eleven corners (``signoff run signoff/primitives.toml``). The ``gain`` row of the
-       block is not built yet.
+       0.39 fF over the eleven corners (``signoff run signoff/primitives.toml``). ``signoff sim
+       signoff/bioamp.toml ac`` reads the block's schematic at 45.35 to 45.45 dB over the corners and 45.31
+       to 45.44 dB over 30 samples, against 45.49 dB in the sizing report at Cf = 0.5 fF. The ``gain`` row on
+       the extracted block is not built yet.
    * - 4
      - With drawn junction areas the pseudo-resistor reads 900 to 2000 Tohm at 27 C and below, which puts fH at
        0.007 to 0.016 Hz. A sweep from 0.1 Hz finds no corner and fails a sound design at six corners.
      - high
      - The ac and loop benches sweep from 1 uHz, and f_hp reads 1e6 only when the 1 kHz gain is under 20 dB or
-       the gain never falls by 3 dB down to 1 uHz. The step bench runs for a fixed time and gmin stays at 1e-15
-       or less, at 1e-18 where the benches converge.
+       the gain never falls by 3 dB down to 1 uHz. The step bench runs for a fixed time and gmin stays at 1e-18
+       where the benches converge, else at the lowest value that converges, with the reason in the README.
      - gmin is 1e-18 S in every configuration, or the lowest value at which its benches converge (1e-16 S for
        the primitives). ``tests/test_primitive_benches.py``
        reads the drawn element at tt, 27 C with gmin at 1e-18, 1e-15 and 1e-12 S (675, 505 and 2.0 Tohm) and
        holds the last two to the channel in parallel with half of gmin. The pseudores bench reads 2.18 Tohm at fs, 70 C, its lowest corner.
-       The ac bench from 1 uHz with its tests on a 10 mHz band-pass fixture and a flat attenuator, and the
-       ``f_hp`` row, are not built yet.
+       ``tests/test_block_ac.py`` runs the ac bench from 1 uHz on ideal models of the block: a 10 mHz
+       band-pass reads its corner, a model whose corner lies under 1 uHz (``bioamp_ac_hp_far``) and a flat
+       attenuator read 1e6, and cases just inside and past each limit read their hand values. The block
+       converges only from 1e-14 S, which holds the element near 200 Tohm, so the schematic's cold corners
+       (0.08 to 0.12 Hz) are gmin's, against about 0.03 Hz for the element alone at tt, 27 C (README,
+       section nap_bioamp). ``signoff sim signoff/bioamp.toml ac`` meets the ``f_hp`` row on the schematic
+       at every corner, 8.48 Hz at worst (fs_70). The step bench is not built yet.
    * - 5
      - The kit's junctions carry no noise, so at fs, 70 C the element across 1.6 pF gives 0.6 uVrms in .noise
        against 53 uVrms for an equal resistor. An Req at the row's floor would add about 14 uVrms that the
@@ -68,17 +80,25 @@ Where that test or run is not built yet, the table names what is planned, so you
      - medium
      - The noise bench adds 4kT/(Req·(2πf·C3)²) for each side before it integrates, with Req taken from the fH
        of its own AC run.
-     - Planned: a test that compares the added term with a second simulation using an ideal resistor of the
-       same value. Not built yet.
+     - ``tests/test_block_noise.py``: at Req 1.017 Tohm in the ideal model the term reads 5.68 uVrms
+       against a hand value of 5.72 uVrms and 5.73 uVrms from a second .noise run with noisy resistors in
+       place of Req, and it follows the corner's temperature. The term leaves Cf out of the feedback
+       capacitance from which Req is inferred, and the case with 1 fF across Req stays as a listed miss
+       (``test_req_term_with_capacitance_across``). On the schematic the term reads 0.35 to 4.0 uVrms over
+       the corners (``signoff sim signoff/bioamp.toml noise``).
    * - 6
      - Near 6 to 7 uVrms, a pair at a quarter of its width raises flicker noise but lowers the noise gain.
        It adds under 1 uVrms, so the noise row still passes.
      - medium
      - None that the noise row can catch, because the fault barely moves the noise. The pair is sized on its
        own merits, and the sizing script prints the fault case's noise beside the design's.
-     - ``make sizing`` prints the fault case beside the design at ss, 70 C: 6.79 uVrms against 6.54 uVrms, and the note beside them is computed against the 10 uVrms row
-       without the Req term (``doc/sizing.rst``). The fault entry in ``tests/faults/``, run in CI and
-       expected to be missed with its line in ``signoff/pending``, is not built yet.
+     - ``make sizing`` prints the fault case beside the design at ss, 70 C: 7.47 uVrms against 7.04 uVrms
+       without the Req term, and the note beside them is computed against the 10 uVrms row
+       (``doc/sizing.rst``). On a copy of the block's schematic with every pair unit at a quarter of its
+       width, ``signoff sim signoff/bioamp.toml noise`` read 8.50 uVrms at fs_70 against 7.96 uVrms for the
+       design, and 7.59 against 6.83 uVrms at ss_70, so the row still passes. The fault entry in
+       ``tests/faults/``, run in CI and expected to be missed with its line in ``signoff/pending``, needs
+       the laid-out block and is not built yet.
    * - 7
      - At tt, 27 C and 3.3 V the first clock edge lifts one flying node to about 5.6 V while the other sits near
        −0.6 V. About 6.2 V then lies across a cross-coupled gate, over the 5.5 V row.
@@ -105,7 +125,7 @@ Where that test or run is not built yet, the table names what is planned, so you
      - All loop probes of a corner run in one deck and the transients have fixed lengths. ``.ci/run`` is timed
        on two cores when written and again after the block benches.
      - The wall time of one whole ``.ci/run`` under ``taskset -c 0,1`` is recorded in the README (section
-       "Continuous integration"). The re-timing after the block benches is not done yet.
+       "Continuous integration"), again after the block's four benches.
 
 Cases from the second review
 ----------------------------
@@ -277,9 +297,10 @@ These cases were found while A1, A2 and their bias were drawn as schematics and 
        version). A2 moved from −1198 to +358 mV.
      - Two NMOS pairs in each amplifier compare each output with VCM, and their VCM sides draw the replica
        load's current, so the replica follows the outputs' common mode with the gain of a differential pair.
-     - ``signoff sim signoff/bioamp.toml ota1 --samples 30``: 27 of 29 readable samples within ±100 mV, one
-       at −591 mV with 54.8 dB, where the mismatch exceeds the pairs' range (``signoff/pending``). A2 stays
-       within −46 to +40 mV.
+     - ``signoff sim signoff/bioamp.toml ota1 --samples 30`` on that version: 27 of 29 readable samples
+       within ±100 mV, one at −591 mV with 54.8 dB. On the present A1 (next case) all 30 samples are read,
+       29 within −46 to +98 mV and one at −236 mV with 92.6 dB (``signoff/pending``). A2 stays within −46
+       to +40 mV.
    * - The plan gives the differential gain as negative at DC. INP folds to OUTN, so each input inverts to
        its own output, and the inductor loop of the benches is negative only when the gain is positive
        (A1 read +2.08·10^5 at 1 Hz, tt, 27 C).
@@ -303,3 +324,36 @@ These cases were found while A1, A2 and their bias were drawn as schematics and 
        simulated on the schematic would show a high-pass corner near 3 Hz instead of 0.03 Hz.
      - netlist/nap_pseudores.spice gives the drawn areas (0.1218 um², 1.42 um), and LVS still matches.
      - ``signoff run signoff/primitives.toml --only lvs`` with the areas in place.
+   * - In the block's first mismatch run, with A1's branch at 100 nA, the cmrr bench stopped on one sample
+       of 30, whose operating point was read as A1's outputs latched out of the common-mode pairs' range.
+       That sample was not run again with the operating-point search of the next cases, so a false solution
+       of the kit's resistor model is not ruled out as its cause.
+     - A1's sinks carry 800 nA, so the branch is 200 nA, the triode devices are 1/10 um and each
+       common-mode pair has a tail of two units. The bias gate BN1 follows with one unit on eight times the
+       sinks' resistor.
+     - ``signoff sim signoff/bioamp.toml cmrr --samples 30`` and ``ac --samples 30`` read every sample
+       (CMRR 74.7 dB at worst, gain 45.31 to 45.44 dB).
+   * - With 800 nA in A1's sinks and the 125 um resistor, the sinks sat 38 mV inside the triode region at
+       ss, 70 C and 31 mV at sf, 70 C (``signoff sim signoff/bioamp.toml headroom``), and A1's gain at
+       ss, 70 C fell to 84.7 dB.
+     - The resistor is 100 um, 0.46 V at 800 nA, and the bias replica's 800 um.
+     - The headroom bench reads the sink's margin at 0.123 V at worst (sf_70) and A1's gain is 99.4 dB at
+       ss, 70 C (README, sections nap_ota1 and Saturation margins).
+   * - The kit's xhigh_po resistor model turns negative some hundreds of volts across it. With gmin stepping
+       from zero the ota1 bench found such a solution at fs, 70 C, 95 kV on A1's degeneration node, and
+       stopped. Source stepping alone read 23.7 dB in one mismatch sample, whose AC analysis found another
+       solution than its op command.
+     - The ota1, ota2 and headroom benches search the operating point by a direct Newton step and then by
+       source stepping, with no gmin stepping and no transient fallback.
+     - ``signoff sim signoff/bioamp.toml ota1`` and ``ota2`` read all eleven corners and all 30 samples.
+       Where gmin stepping also converges the figures agree (A1 105.61 dB at tt, 27 C with either).
+   * - The block's summing nodes are held only by the pseudo-resistors. No operating point was found at
+       every corner below 1e-14 S, and with source stepping the ac bench read f_hp 14.3 Hz instead of
+       0.119 Hz at tt, 27 C, with the same operating point of every device, and the cmrr bench found none in
+       19 of 30 samples.
+     - The block's configuration keeps gmin at 1e-14 S with pivrel 0.1 and itl1 500, and its benches start
+       the summing nodes, A2's outputs and the block's outputs at VDD/2 by .nodeset and search with gmin
+       stepping. The layout must label those eight nets.
+     - No test holds the choice. The gmin floor and the source-stepping reading are written down in the
+       README (section nap_bioamp), and the step and power-up benches, which settle the nodes in time, are
+       not built yet.

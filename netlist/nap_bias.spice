@@ -32,12 +32,12 @@ XNO4 CP NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 XDCP1 CPM CPM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XDCP2 CP CP CPM CPM sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 
-* A1 sink gate: one sink unit on seven times the sinks' resistor, cascoded like the sinks
+* A1 sink gate: one sink unit on eight times the sinks' resistor, cascoded like the sinks
 XPO5 PX5 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XPC5 BN1 BT PX5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XRC5 BN1 CN BNF1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
 XRS5 BNF1 BN1 BNR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
-XRR5 BNR VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=875
+XRR5 BNR VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=800
 
 * A1 tail current
 XNO6 NX6 NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4

@@ -1,12 +1,12 @@
 * nap_ota1: A1, fully differential folded cascode with a PMOS input pair
-* ITAIL and IL (the load gate) are each loaded by 100 nA drawn out by nap_bias.
+* nap_bias draws 100 nA out of ITAIL and gives the NMOS mirror gate NG.
 .subckt nap_ota1 INP INN OUTP OUTN VCM ITAIL BT BN CN CP NG VDD VSS
 
 * Tail and input pair
 XTAIL ITAIL S BT VDD VSS nap_mirror
 XPAIR INP INN F1 F2 S VDD VSS nap_pair
 
-* Folding sinks, seven 1/8 um units a side on one degeneration resistor
+* Folding sinks, eight 1/8 um units a side on one degeneration resistor
 XS1_1 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS1_2 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS1_3 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
@@ -14,6 +14,7 @@ XS1_4 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS1_5 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS1_6 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS1_7 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
+XS1_8 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_1 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_2 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_3 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
@@ -21,8 +22,9 @@ XS2_4 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_5 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_6 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_7 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
-XR1 R1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=125
-XR2 R2 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=125
+XS2_8 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
+XR1 R1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=100
+XR2 R2 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=100
 
 * NMOS cascodes; INP folds to OUTN
 XC1 OUTN CN F1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4
@@ -35,22 +37,26 @@ XPL1 L1 IL SL VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
 XPL2 L2 IL SL VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
 
 * Common-mode feedback: triode devices sense the outputs as the loads' degeneration
-XT1 SL OUTP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20
-XT2 SL OUTN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20
+XT1 SL OUTP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
+XT2 SL OUTN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
 
 * Replica half load at VCM sets the load gate IL
-* It carries one branch current, so its single triode device matches the two above.
-XT3 SR VCM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20
+* It carries one branch current (200 nA), so its single triode device matches
+* the two above.
+XT3 SR VCM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
 XPL3 L3 IL SR VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
 XPC3 IL CP L3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 
 * Common-mode pairs: each output against VCM, the VCM sides draw the replica current
-* The branch current is the small difference of the sink and pair currents, and
-* the triode devices alone let mismatch move the outputs by hundreds of mV.
+* The branch current is the difference of the 800 nA sink and the 600 nA from
+* the pair, and the triode devices alone let mismatch move the outputs by
+* hundreds of mV.
 XM1 VDD OUTP TC1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 XM2 IL VCM TC1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 XM3 VDD OUTN TC2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 XM4 IL VCM TC2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
-XMT1 TC1 NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
-XMT2 TC2 NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+XMT1_1 TC1 NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+XMT1_2 TC1 NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+XMT2_1 TC2 NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
+XMT2_2 TC2 NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4
 .ends nap_ota1

@@ -1,5 +1,5 @@
 * nap_ota2: A2, the folded cascode of A1 with plain sinks at a fifth of its current
-* PG and BT bias the tail from nap_bias; IL (the load gate) is loaded by 100 nA drawn out by nap_bias.
+* PG and BT bias the tail, and NG is the NMOS mirror gate of nap_bias.
 .subckt nap_ota2 INP INN OUTP OUTN VCM PG BT BN CN CP NG VDD VSS
 
 * Tail, two PMOS mirror units

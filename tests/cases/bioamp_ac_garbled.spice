@@ -1,0 +1,6 @@
+* The block cut off in the middle of its subcircuit
+.include bioamp_model.spice
+.include bioamp_ac_parts.spice
+
+.subckt nap_bioamp INP INN OUTP OUTN VCM IBIAS VDD VSS
+X1 INP INN OUTP OUTN VCM IBIAS VDD VSS bioamp_model req=

@@ -1,0 +1,9 @@
+* Both outputs on the model's OUTP, so the outputs carry no differential signal
+.include bioamp_model.spice
+.include bioamp_ac_parts.spice
+
+.subckt nap_bioamp INP INN OUTP OUTN VCM IBIAS VDD VSS
+X1 INP INN OUTP OUTP VCM IBIAS VDD VSS bioamp_model req=2e15
+VOUTN OUTN OUTP 0
+XNETS XP XN YP YN V2P V2N VCM bioamp_ac_nets
+.ends nap_bioamp

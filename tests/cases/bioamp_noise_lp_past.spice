@@ -1,0 +1,16 @@
+* Fast A1, low-pass corner at 1.1 MHz, over the sweep
+.include bioamp_model.spice
+
+.subckt nap_bioamp INP INN OUTP OUTN VCM IBIAS VDD VSS
+X1 INP INN OUTP OUTN VCM IBIAS VDD VSS bioamp_model gm1=2.983m gm2=100u
+
+* Stand-ins for the nets that the bench's .nodeset names
+* ngspice refuses a .nodeset with an expression on a net that does not exist,
+* and these nets lie inside the model.
+RXP XP VCM 1
+RXN XN VCM 1
+RYP YP VCM 1
+RYN YN VCM 1
+RV2P V2P VCM 1
+RV2N V2N VCM 1
+.ends nap_bioamp

@@ -14,7 +14,8 @@ Every cell is drawn by a Tcl procedure from a parameter dict, in the style of th
 | nap_mirror, nap_mirror_n | layout/mirror.tcl | netlist/nap_mirror.spice, netlist/nap_mirror_n.spice | drc, lvs, pex and their ratio rows pass |
 | nap_pseudores | layout/pseudores.tcl | netlist/nap_pseudores.spice | drc, lvs, pex and its resistance, capacitance and recovery rows pass |
 | nap_bias, nap_ota1, nap_ota2 | | netlist/nap_bias.spice, netlist/nap_ota1.spice, netlist/nap_ota2.spice | schematics held to their benches at every corner; no layout yet |
-| nap_bioamp, nap_pump | | | not built yet |
+| nap_bioamp | | netlist/nap_bioamp.spice | schematic held to the ac, noise, cmrr and psrr benches at every corner and over 30 mismatch samples; no layout yet |
+| nap_pump | | | not built yet |
 
 What is not built or not met yet is listed in signoff/pending, one row each with its reason. The list is printed at the end of every sign-off run.
 
@@ -121,7 +122,7 @@ The element was chosen over the gate-to-outer-terminal element of the plan's Req
 
 ### nap_bias
 
-The bias network takes the 100 nA reference IBIAS and gives every gate voltage of A1 and A2. An NMOS reference of two stacked diode-connected 4/4 um units sets the mirror gate NG and, at the IBIAS pin, the gate of the NMOS cascodes, so the network starts from IBIAS alone. Every NMOS and PMOS output is a 4/4 um mirror unit with its cascode, so a ratio is a count of units. The PMOS cascode gate BT comes from a diode-connected 1/20 um pfet, the NMOS cascode gate CN from a 0.42/20 um nfet diode on a unit diode, and CP from two unit pfet diodes, the upper one in its own well. BN1 is the gate of A1's degenerated sinks, drawn from one sink unit on seven times the sinks' resistor and cascoded like the sinks. BN2 is the gate of A2's plain sinks, drawn from two sink units as a diode.
+The bias network takes the 100 nA reference IBIAS and gives every gate voltage of A1 and A2. An NMOS reference of two stacked diode-connected 4/4 um units sets the mirror gate NG and, at the IBIAS pin, the gate of the NMOS cascodes, so the network starts from IBIAS alone. Every NMOS and PMOS output is a 4/4 um mirror unit with its cascode, so a ratio is a count of units. The PMOS cascode gate BT comes from a diode-connected 1/20 um pfet, the NMOS cascode gate CN from a 0.42/20 um nfet diode on a unit diode, and CP from two unit pfet diodes, the upper one in its own well. BN1 is the gate of A1's degenerated sinks, drawn from one sink unit on eight times the sinks' resistor and cascoded like the sinks. BN2 is the gate of A2's plain sinks, drawn from two sink units as a diode.
 
 | Port | Connects |
 |---|---|
@@ -135,9 +136,11 @@ The bias network takes the 100 nA reference IBIAS and gives every gate voltage o
 
 ### nap_ota1
 
-A1 is a fully differential folded cascode. Its PMOS input pair is nap_pair and its tail is nap_mirror (12 units, 1.2 uA). Each side has seven nfet_g5v0d10v5 sink units of 1/8 um on one res_xhigh_po resistor of 0.35 x 125 um, an NMOS cascode of 2/4 um, and a PMOS cascode load of 2/8 um under a 2/4 um cascode. The folded branch carries 100 nA, the difference of the 700 nA sink and the 600 nA from the pair. Each input inverts to the output it folds to (INP to OUTN), so the gain from INP − INN to OUTP − OUTN is positive.
+A1 is a fully differential folded cascode. Its PMOS input pair is nap_pair and its tail is nap_mirror (12 units, 1.2 uA). Each side has eight nfet_g5v0d10v5 sink units of 1/8 um on one res_xhigh_po resistor of 0.35 x 100 um, an NMOS cascode of 2/4 um, and a PMOS cascode load of 2/8 um under a 2/4 um cascode. The folded branch carries 200 nA, the difference of the 800 nA sink and the 600 nA from the pair. Each input inverts to the output it folds to (INP to OUTN), so the gain from INP − INN to OUTP − OUTN is positive.
 
-The common-mode feedback has two parts. Two triode pfet devices of 1/20 um, gated by OUTP and OUTN, are the shared source degeneration of the loads, and a replica half load with its triode device gated by VCM sets the load gate. Because the branch current is a small difference of large currents, mismatch alone would move the outputs by hundreds of mV (a first version without the second part read −975 to +538 mV over 30 samples). Two NMOS pairs therefore compare each output with VCM, and their VCM sides draw the replica's current, so that the replica follows the outputs' common mode with the gain of a differential pair. The triode loop still holds the common mode when a large differential signal saturates the pairs.
+The common-mode feedback has two parts. Two triode pfet devices of 1/10 um, gated by OUTP and OUTN, are the shared source degeneration of the loads, and a replica half load with its triode device gated by VCM sets the load gate. Because the branch current is a small difference of large currents, mismatch alone would move the outputs by hundreds of mV (a first version without the second part read −975 to +538 mV over 30 samples). Two NMOS pairs therefore compare each output with VCM, and their VCM sides draw the replica's current, so that the replica follows the outputs' common mode with the gain of a differential pair. Each pair has a tail of two NMOS mirror units. The triode loop still holds the common mode when a large differential signal saturates the pairs.
+
+The branch was 100 nA (700 nA sinks, triode devices of 1/20 um, one-unit pair tails) until the block's mismatch run. There the block's CMRR bench stopped on one sample of 30, whose operating point was read as A1's outputs latched out of the pairs' range. That sample was not run again on the old design with the operating-point method below, so a false solution of the resistor model is not ruled out as its cause. At 200 nA the same run reads every sample (section nap_bioamp). The degeneration resistor was then shortened from 125 to 100 um, because the larger sink current left the sinks 38 mV inside the triode region at ss, 70 C. The resistor now drops about 0.46 V, against the sizing report's 0.5 V.
 
 | Port | Connects |
 |---|---|
@@ -150,19 +153,21 @@ The common-mode feedback has two parts. Two triode pfet devices of 1/20 um, gate
 
 The ota1 bench (bench/ota1.sp) runs A1 with nap_bias, VCM at VDD/2 and 100 nA into IBIAS from VDD, with 1.15 pF on each output. A 1e12 H inductor closes unity DC feedback from each output to the input that folds to it, and the differential drive goes through 1 mF capacitors. The DC gain is read at 1 Hz from the in-phase part of 1/A. The bench stops with an error if the inductor there is under 100 times the output resistance, if the in-phase gain is negative, if the gain does not fall through unity below 1 GHz, or if it rises through unity again. Noise is referred to the differential input and integrated by the bench from 10 Hz to 10 kHz.
 
+The operating point is found by a direct Newton step and then by source stepping, with no gmin stepping. The kit's xhigh_po resistor model turns negative some hundreds of volts across it, and with gmin stepping from zero the bench found such a solution at fs, 70 C, with 95 kV on A1's degeneration node, and stopped because the gain did not lag. The direct step fails from zero at every corner, so each of the bench's five analyses runs its own source stepping (run.log). Source stepping without the direct step first read 23.7 dB in one mismatch sample, whose AC analysis found another solution than its op command. The search used now reads every corner and all 30 samples, and where gmin stepping also converges the figures agree (105.61 dB at tt, 27 C with either).
+
 | Figure | tt_27 | Worst corner |
 |---|---|---|
-| ota1.gain_db | 106.6 dB | 99.6 dB (ss_70) |
-| ota1.ugf_hz | 1.50 MHz | 1.28 MHz (ss_70) |
-| ota1.pm_deg | 68.6° | 62.6° (sf_70) |
-| ota1.vn_uvrms | 3.96 uVrms | 4.46 uVrms (sf_70) |
-| ota1.idd_ua | 2.40 uA | 2.40 uA |
-| ota1.vocm_mv | −1.3 mV | −1.8 mV (ss_0) |
-| ota1.cin_ff | 597 fF | 603 fF (ss_70) |
+| ota1.gain_db | 105.6 dB | 99.4 dB (ss_70) |
+| ota1.ugf_hz | 1.57 MHz | 1.37 MHz (ss_70) |
+| ota1.pm_deg | 74.6° | 70.3° (sf_70) |
+| ota1.vn_uvrms | 4.22 uVrms | 4.75 uVrms (sf_70) |
+| ota1.idd_ua | 2.80 uA | 2.80 uA |
+| ota1.vocm_mv | −1.1 mV | −1.7 mV (ss_0) |
+| ota1.cin_ff | 552 fF | 560 fF (ss_70) |
 
-The figures come from `signoff sim signoff/bioamp.toml ota1` on the schematics at all eleven corners, and the a1_gain row is met at every corner. The supply figure includes nap_bias. The sizing report's estimate of A1's input noise is 4.86 uVrms at ss, 70 C, against 4.46 uVrms simulated there.
+The figures come from `signoff sim signoff/bioamp.toml ota1` on the schematics at all eleven corners, and the a1_gain row is met at every corner. The supply figure includes nap_bias. The sizing report's estimate of A1's input noise is 4.86 uVrms at ss, 70 C, against 4.75 uVrms simulated there.
 
-Over 30 mismatch samples at tt, 27 C (`signoff sim signoff/bioamp.toml ota1 --samples 30`) the bench refused one sample, whose output resistance of about 1.9 Tohm leaves the 1e12 H inductor only 3.3 times above it at 1 Hz. In the other 29 the differential output at the operating point, which is the input offset, has a sigma of 0.96 mV (the pair alone gives 0.85 mV). The output common mode lies within ±100 mV of VCM in 27 of them and the DC gain is 103 to 109 dB. One sample sits 591 mV low with 54.8 dB of gain, because its branch mismatch exceeds the range of the common-mode pairs (see signoff/pending), and one sits 145 mV high with 33° of margin.
+Over 30 mismatch samples at tt, 27 C (`signoff sim signoff/bioamp.toml ota1 --samples 30`) every sample is read. The differential output at the operating point, which is the input offset, has a sigma of 0.91 mV (the pair alone gives 0.85 mV). The DC gain is 92.6 to 109.0 dB and the phase margin 58.4 to 77.3°. The output common mode lies from −46 to +98 mV of VCM in 29 samples. One sits 236 mV low with 92.6 dB of gain, outside the ±100 mV that the saturation margins below assume (see signoff/pending).
 
 ### nap_ota2
 
@@ -177,63 +182,117 @@ A2 has A1's topology with plain sinks (three 1/8 um units a side), a two-unit PM
 | BN, CN, CP, NG | gates from nap_bias (BN from BN2) |
 | VDD, VSS | supply |
 
-The ota2 bench works like the ota1 bench but reads the DC gain at 10 Hz. It first reads A2's input capacitance Cin2 at 100 kHz. It then loads each output with C4 plus C2 in series with C1 + Cin2, and prints the margin of A2's loop in the block at β = C2/(C1 + C2 + Cin2). A1's tail sink is left open.
+The ota2 bench works like the ota1 bench, with the same search for the operating point, but reads the DC gain at 10 Hz. It first reads A2's input capacitance Cin2 at 100 kHz. It then loads each output with C4 plus C2 in series with C1 + Cin2, and prints the margin of A2's loop in the block at β = C2/(C1 + C2 + Cin2). A1's tail sink is left open.
 
 | Figure | tt_27 | Worst corner |
 |---|---|---|
 | ota2.gain_db | 103.1 dB | 99.4 dB (ss_70) |
-| ota2.ugf_hz | 0.95 MHz | 0.85 MHz (ss_70) |
-| ota2.pm_deg | 80.8° | 80.6° (ff_70) |
+| ota2.ugf_hz | 0.96 MHz | 0.85 MHz (ss_70) |
+| ota2.pm_deg | 80.7° | 80.6° (ff_70) |
 | ota2.loop_pm_deg | 81.8° | 81.7° (ff_70) |
-| ota2.vn_uvrms | 28.2 uVrms | 31.1 uVrms (ss_70) |
+| ota2.vn_uvrms | 28.1 uVrms | 31.0 uVrms (ss_70) |
 | ota2.idd_ua | 1.20 uA | 1.20 uA |
 | ota2.vocm_mv | −1.7 mV | −2.2 mV (ss_0) |
 | ota2.cin_ff | 67.3 fF | 68.3 fF (ss_70) |
 
 The figures come from `signoff sim signoff/bioamp.toml ota2` on the schematics at all eleven corners. Over 30 mismatch samples at tt, 27 C the output common mode lies from −46 to +40 mV of VCM (sigma 21 mV) and the DC gain from 101.5 to 104.4 dB.
 
+### nap_bioamp
+
+The front end after Zhao et al., "A Low-Noise Integrated Bioamplifier with Active DC Offset Suppression", Section II and Fig. 1, is netlist/nap_bioamp.spice, a hand-written schematic of nap_bias, nap_ota1 (A1), nap_ota2 (A2), nap_caparray and two nap_pseudores. The first pseudo-resistor pair runs from each A1 output to its summing node (Req), and the second lies across C2 and gives A2's summing nodes their DC path. C4 is crossed in nap_caparray, so the loop through A1 and A2 is negative. The block's INN pin drives the array's INP terminal, whose C3 ends on XP, so OUTP − OUTN is +200·(INP − INN) and in phase with it at 1 kHz.
+
+| Port | Connects |
+|---|---|
+| VDD, VSS | supply, 3.0 to 3.6 V; VSS is also the substrate |
+| INP, INN | electrode inputs, AC coupled through C3 |
+| OUTP, OUTN | outputs, OUTP − OUTN = +200·(INP − INN) at midband, common mode at VCM |
+| VCM | mid-rail reference, VDD/2, gate only |
+| IBIAS | 100 nA reference, sourced into the pin from VDD outside the block |
+
+Every block bench runs at the architecture's conditions: VCM at VDD/2 from the bench's supply, 100 nA into IBIAS from the same supply, 1 pF on each output, and inputs from ideal sources about VCM. The summing nodes XP, XN, YP and YN, A2's outputs V2P and V2N, and OUTP and OUTN start at VDD/2 by .nodeset, because only the pseudo-resistors hold the summing nodes at DC. ngspice stops on a nodeset of a net that does not exist, so the block's layout must label those eight nets. Each bench starts its operating point with gmin stepping and no transient fallback, and stops when it does not converge.
+
+- bench/ac.sp: op, then AC from 1 uHz to 1 MHz at 100 points a decade. It prints ac.gain_db at 1 kHz, ac.f_hp_hz and ac.f_lp_hz, the 3 dB falls nearest 1 kHz on either side, interpolated on log frequency, ac.idd_ua with IBIAS included, and ac.phase_deg at 1 kHz. f_hp reads 1e6 when the 1 kHz gain is under 20 dB or the gain never falls by 3 dB down to 1 uHz, and f_lp reads 0 when the block does not amplify and 1e6 when the corner lies above the sweep.
+- bench/noise.sp: .noise from 10 Hz to 10 kHz on the differential input, integrated by the bench, plus the term 4kT/(Req·(2πf·C3)²) for each side. The kit's junctions carry no noise, so the pseudo-resistor's noise is added by hand, with Req taken from the high-pass corner of the bench's own AC run, Req = 1/(2π·f_hp·C1·C4/C2). It prints noise.vn_uvrms, the .noise part (vn_circuit_uvrms) and the Req part (vn_req_uvrms) apart. noise.nef comes from bench/noise_nef.tcl, which calls the one NEF routine, sizing/nef.tcl, with the supply current of the same run and its measured −3 dB band, f_hp to f_lp. The paper's 3.1 is over its noise band of 10 Hz to 10 kHz instead; the same routine gives 3.30 on the paper's figures over its −3 dB band and 3.11 over 10 Hz to 10 kHz (doc/sizing.rst). The datasheet will state that convention.
+- bench/cmrr.sp: AC at 1 kHz, once with a differential drive and once with a common-mode drive on the same operating point; cmrr.cmrr_db is 20·log10 of the differential gain over the differential output per volt of common mode. A common-mode gain under 1e-6 of the differential gain reads 120 dB and the bench says so, and a block that does not amplify reads 0 dB.
+- bench/psrr.sp: AC at 1 kHz on VDD, with VCM following VDD/2 and IBIAS an ideal source; psrr.psrr_db is the differential gain over the differential output per volt of VDD, capped at 120 dB when that output is under 1e-6 of the differential gain, with a message.
+
+| Figure | tt_27 | Worst corner | 30 samples at tt_27 |
+|---|---|---|---|
+| ac.gain_db | 45.41 dB | 45.35 dB (ff_70) | 45.31 to 45.44 dB |
+| ac.f_hp_hz | 0.119 Hz | 8.48 Hz (fs_70) | 0.111 to 0.136 Hz |
+| ac.f_lp_hz | 6537 Hz | 5819 Hz (ff_70) | 5602 to 7465 Hz |
+| ac.idd_ua | 3.30 uA | 3.30 uA (ff_70) | 2.92 to 3.71 uA |
+| ac.phase_deg | −8.9° | −9.9° (sf_70) | −10.4 to −7.8° |
+| noise.vn_uvrms | 6.18 uVrms | 7.96 uVrms (fs_70) | not run |
+| noise.vn_req_uvrms | 0.44 uVrms | 4.00 uVrms (fs_70) | not run |
+| noise.nef | 5.36 | 6.34 (fs_70) | not run |
+| cmrr.cmrr_db | 120 dB (capped) | 105.3 dB (fs_70) | 74.7 to 112 dB |
+| psrr.psrr_db | not run | not run | 81.2 to 120 dB |
+
+The corner figures come from `signoff sim signoff/bioamp.toml ac` (and noise, cmrr) on the schematics at all eleven corners, and the sample figures from the same command with `--samples 30` (psrr only with samples, as its stretch row asks). Every corner and every sample was read. The gain, f_hp, f_lp, supply, polarity, noise, cmrr and cmrr_mc rows are met on the schematic, and f_hp_stretch (20 Hz) and psrr_mc (50 dB) as well. They stay in signoff/pending, because a row is signed off only on the extracted layout. The nef stretch row is missed at every corner, from 5.11 at ss_0 to 6.34 at fs_70, and stays in signoff/pending with its best figure.
+
+signoff/bioamp.toml sets gmin to 1e-14 S, with pivrel 0.1 and itl1 500. At 1e-15 S and below no operating point of the block was found at every corner, because the summing nodes are held only by the pseudo-resistors, whose current at the cold corners lies under ngspice's round-off, and sf, 0 C needs the larger pivot ratio and iteration count at 1e-14 S. That gmin holds the element at about 200 Tohm: the noise bench infers 168 Tohm at tt, 27 C and 250 Tohm at ss, 0 C, where the pseudores bench reads the drawn element at 675 Tohm at tt, 27 C with gmin at 1e-18 S. The cold high-pass corners, 0.08 to 0.12 Hz, are therefore gmin's, and the element alone would put the corner near 0.03 Hz at tt, 27 C. That errs towards a higher f_hp and a larger Req noise term, which the rows judge from above, and the hot corners, where Req is 2 to 40 Tohm, are the element's own. The step and power-up benches will need the same caution, because a lower Req makes the recovery look faster.
+
+With source stepping in place of gmin stepping the ac bench read the same operating point of every device at tt, 27 C but f_hp 14.3 Hz instead of 0.119 Hz and f_lp 6813 Hz instead of 6537 Hz, and the cmrr bench found no operating point in 19 of 30 samples. A gmin of 1e-12 S with gmin stepping reads 9.2 Hz there, so source stepping appears to leave a conductance of that order on the nodes for the AC analysis. The block benches therefore keep gmin stepping, with which every corner and sample converges.
+
+#### Sizing and schematic
+
+The sizing script (`make sizing`, doc/sizing.rst) predicts the front end from single-device runs and the relations of the architecture. Its figures stand beside the schematic's here, at tt_27 and at the schematic's worst corner.
+
+| Figure | Sizing report | Schematic, tt_27 | Schematic, worst corner |
+|---|---|---|---|
+| Midband gain | 45.49 dB (Cf = 0.5 fF, α = 1) | 45.41 dB | 45.35 dB (ff_70) |
+| Low-pass corner | 4965 Hz at the drawn tail, ss 70 C | 6537 Hz | 5819 Hz (ff_70) |
+| Corrected relation with the schematic's gm1 and Cin1 | | 6337 Hz (gm1 12.02 uS, Cin1 552 fF) | 5812 Hz (gm1 10.94 uS, Cin1 550 fF) |
+| Zhao et al. equation (8), same gm1 | 7704 Hz at the sizing's gm1 | 8922 Hz | 8174 Hz |
+| High-pass corner | 19.2 Hz at fs_70 (0.42/1 element of the architecture's table) | 0.119 Hz | 8.48 Hz (fs_70) |
+| Noise, 10 Hz to 10 kHz | 7.04 uVrms without Req, ss 70 C; 7.28 uVrms with 11 Tohm | 6.18 uVrms | 7.96 uVrms (fs_70) |
+| Supply current | 2.17 uA | 3.30 uA | 3.30 uA (ff_70) |
+
+The corrected low-pass relation, fL = gm1·C3/(2π·CL·AM·(C3 + C4 + Cin1)), is evaluated with CL = 1.15 pF, AM the schematic's gain, gm1 read from the block's operating point (sum of one device's eight units, tt_27 and ff_70 runs of the ac bench) and Cin1 from the ota1 bench. It lands within 3 % of the schematic's corner at tt, 27 C and within 0.2 % at ff, 70 C, where the paper's relation is 37 to 41 % high. The sizing report's low-pass corner is lower: its single device at ss, 70 C reads 10.03 uS where the block's pair device reads 10.66 uS, and at ss, 70 C the relation with the block's own gm1 reads 6 % under the schematic (5594 against 5924 Hz). Without the Req term the schematic's noise at ss, 70 C is 6.75 uVrms (noise.vn_circuit_uvrms) against the sizing's 7.04 uVrms; the 4 % between them was not traced further. The supply current is higher mainly by the common-mode pairs' tails (0.6 uA in all), A1's 200 nA branches against the sizing's 67 nA, and the bias network's branches for the cascode and sink gates.
+
 ### Saturation margins
 
-bench/headroom.sp runs A1 and A2 with nap_bias as the ota benches do and prints |Vds| − |Vdsat| of one device of each kind. The triode devices of the common-mode feedback are left out, because they are meant to be in triode. The table comes from `signoff sim signoff/bioamp.toml headroom` at ss_0 (3.0 V), ff_70 (3.6 V) and tt_27, in volts. The sizing report's headroom rows give the same budget from single-device runs.
+bench/headroom.sp runs A1 and A2 with nap_bias as the ota benches do, with the same search for the operating point, and prints |Vds| − |Vdsat| of one device of each kind. The triode devices of the common-mode feedback are left out, because they are meant to be in triode. The table comes from `signoff sim signoff/bioamp.toml headroom` at all eleven corners, in volts, with ss_0 (3.0 V), ff_70 (3.6 V), tt_27 and the least margin with its corner. The sizing report's headroom rows give the same budget from single-device runs. The tail cascodes of A2 and A1 at ss, 0 C have the least margin, 64 and 75 mV.
 
-| Device | ss_0 | ff_70 | tt_27 |
-|---|---|---|---|
-| a1 tail | 0.098 | 0.115 | 0.105 |
-| a1 tail cascode | 0.075 | 0.430 | 0.244 |
-| a1 pair | 1.557 | 1.892 | 1.731 |
-| a1 sink | 0.195 | 0.226 | 0.221 |
-| a1 ncascode | 0.369 | 0.802 | 0.580 |
-| a1 pcascode | 0.528 | 0.971 | 0.740 |
-| a1 load | 0.590 | 0.477 | 0.562 |
-| a1 replica load | 0.590 | 0.475 | 0.561 |
-| a1 replica cascode | 0.409 | 0.289 | 0.332 |
-| a1 cm pair | 1.064 | 1.571 | 1.337 |
-| a1 cm tail | 0.452 | 0.783 | 0.609 |
-| a2 tail | 0.098 | 0.115 | 0.105 |
-| a2 tail cascode | 0.064 | 0.418 | 0.233 |
-| a2 pair | 1.538 | 1.869 | 1.710 |
-| a2 sink | 0.999 | 0.846 | 0.931 |
-| a2 ncascode | 0.356 | 0.785 | 0.565 |
-| a2 pcascode | 0.521 | 0.962 | 0.733 |
-| a2 load | 0.732 | 0.589 | 0.678 |
-| a2 replica load | 0.732 | 0.587 | 0.677 |
-| a2 replica cascode | 0.253 | 0.174 | 0.209 |
-| a2 cm pair | 1.213 | 1.678 | 1.452 |
-| a2 cm tail | 0.452 | 0.783 | 0.608 |
-| bias nmos mirror | 0.781 | 0.620 | 0.713 |
-| bias bt cascode | 0.744 | 1.641 | 1.173 |
-| bias pg cascode | 0.979 | 1.913 | 1.422 |
-| bias tail cascode | 0.979 | 1.913 | 1.422 |
-| bias cp sink | 0.693 | 1.673 | 1.158 |
-| bias pmos mirror | 0.099 | 0.117 | 0.107 |
-| bias cn cascode | 0.451 | 1.334 | 0.877 |
-| bias bn1 cascode | 0.763 | 1.704 | 1.229 |
-| bias bn2 cascode | 1.817 | 2.517 | 2.162 |
-| bias pmos reference | 0.100 | 0.116 | 0.106 |
-| bias pmos ref cascode | 0.871 | 0.631 | 0.769 |
-| bias bn1 replica cascode | 0.848 | 0.596 | 0.726 |
-| bias bn1 replica sink | 0.196 | 0.226 | 0.221 |
-| min margin | 0.064 | 0.115 | 0.105 |
+| Device | ss_0 | ff_70 | tt_27 | Least, at |
+|---|---|---|---|---|
+| a1 tail | 0.098 | 0.115 | 0.105 | 0.094 (sf_0) |
+| a1 tail cascode | 0.075 | 0.430 | 0.244 | 0.075 (ss_0) |
+| a1 pair | 1.585 | 1.926 | 1.761 | 1.543 (ss_70) |
+| a1 sink | 0.232 | 0.240 | 0.246 | 0.123 (sf_70) |
+| a1 ncascode | 0.378 | 0.815 | 0.590 | 0.378 (ss_0) |
+| a1 pcascode | 0.532 | 0.974 | 0.744 | 0.532 (ss_0) |
+| a1 load | 0.501 | 0.377 | 0.469 | 0.330 (fs_70) |
+| a1 replica load | 0.501 | 0.376 | 0.468 | 0.329 (fs_70) |
+| a1 replica cascode | 0.480 | 0.367 | 0.405 | 0.367 (ff_70) |
+| a1 cm pair | 1.013 | 1.519 | 1.286 | 1.010 (ss_70) |
+| a1 cm tail | 0.428 | 0.753 | 0.582 | 0.428 (ss_0) |
+| a2 tail | 0.098 | 0.115 | 0.105 | 0.094 (sf_0) |
+| a2 tail cascode | 0.064 | 0.418 | 0.233 | 0.064 (ss_0) |
+| a2 pair | 1.538 | 1.869 | 1.710 | 1.485 (ss_70) |
+| a2 sink | 0.999 | 0.846 | 0.931 | 0.820 (sf_70) |
+| a2 ncascode | 0.356 | 0.785 | 0.565 | 0.356 (ss_0) |
+| a2 pcascode | 0.521 | 0.962 | 0.733 | 0.521 (ss_0) |
+| a2 load | 0.732 | 0.589 | 0.678 | 0.549 (fs_70) |
+| a2 replica load | 0.732 | 0.587 | 0.677 | 0.548 (fs_70) |
+| a2 replica cascode | 0.253 | 0.174 | 0.209 | 0.174 (ff_70) |
+| a2 cm pair | 1.213 | 1.678 | 1.453 | 1.213 (ss_0) |
+| a2 cm tail | 0.452 | 0.783 | 0.608 | 0.452 (ss_0) |
+| bias nmos mirror | 0.781 | 0.620 | 0.713 | 0.592 (sf_70) |
+| bias bt cascode | 0.744 | 1.641 | 1.173 | 0.744 (ss_0) |
+| bias pg cascode | 0.979 | 1.913 | 1.422 | 0.979 (ss_0) |
+| bias tail cascode | 0.979 | 1.913 | 1.422 | 0.979 (ss_0) |
+| bias cp sink | 0.693 | 1.673 | 1.158 | 0.693 (ss_0) |
+| bias pmos mirror | 0.099 | 0.117 | 0.107 | 0.095 (sf_0) |
+| bias cn cascode | 0.451 | 1.334 | 0.877 | 0.451 (ss_0) |
+| bias bn1 cascode | 0.846 | 1.767 | 1.302 | 0.846 (ss_0) |
+| bias bn2 cascode | 1.817 | 2.517 | 2.162 | 1.817 (ss_0) |
+| bias pmos reference | 0.100 | 0.116 | 0.106 | 0.095 (sf_0) |
+| bias pmos ref cascode | 0.871 | 0.631 | 0.769 | 0.585 (fs_70) |
+| bias bn1 replica cascode | 0.765 | 0.534 | 0.653 | 0.534 (ff_70) |
+| bias bn1 replica sink | 0.260 | 0.274 | 0.277 | 0.157 (sf_70) |
+| min margin | 0.064 | 0.115 | 0.105 | 0.064 (ss_0) |
 
 ## Tools
 
@@ -250,7 +309,7 @@ Two commands do all the set-up on a fresh machine.
 
 `make` alone builds every GDS under build/gds/ from layout/*.tcl, with Magic in batch and the PDK's magicrc. Each cell builds in its own folder under build/run/, so `make -j` is safe. `make check` runs the layout checks on the built cells.
 
-The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limits.toml and signoff/pump.limits.toml are equal copies of the locked files, and each is included by the configuration of its name. Every configuration sets gmin to 1e-18 S in its `[spice]` options, or the lowest value at which its benches converge. ngspice's default of 1e-12 S caps a pseudo-resistor at about 1.5 Tohm, and 1e-15 S still holds the element at its own floor at the cold corners (1934 Tohm at ss, 0 C) and lowers it by a quarter at tt, 27 C. signoff/primitives.toml keeps 1e-16 S, because the pseudores bench finds no operating point at ss, 0 C and sf, 0 C below it. The element's DC current there is under ngspice's round-off of about 1e-17 A.
+The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limits.toml and signoff/pump.limits.toml are equal copies of the locked files, and each is included by the configuration of its name. Every configuration sets gmin to 1e-18 S in its `[spice]` options, or the lowest value at which its benches converge. ngspice's default of 1e-12 S caps a pseudo-resistor at about 1.5 Tohm, and 1e-15 S still holds the element at its own floor at the cold corners (1934 Tohm at ss, 0 C) and lowers it by a quarter at tt, 27 C. signoff/primitives.toml keeps 1e-16 S, because the pseudores bench finds no operating point at ss, 0 C and sf, 0 C below it. The element's DC current there is under ngspice's round-off of about 1e-17 A. signoff/bioamp.toml keeps 1e-14 S, the lowest at which the block converges at every corner, and section nap_bioamp gives what that floor does to its figures.
 
 ## Sizing
 
