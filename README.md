@@ -337,7 +337,7 @@ Two faults in tests/faults/ are planted by `signoff run` and must fail these che
 
 .ci/run installs any missing system package, then runs `make`, `make test` and `make signoff`, and fails on any SIGNOFF FAIL or ERROR. It passes with an empty HOME.
 
-The run was timed on two cores with the command below, from a fresh clone and an empty HOME. It must stay under 60 minutes, and it is timed again when the block benches are added.
+The run was timed on two cores with the command below, from a fresh clone and an empty HOME. It must stay under 60 minutes, and it is timed again whenever benches are added.
 
     git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
@@ -345,3 +345,4 @@ The run was timed on two cores with the command below, from a fresh clone and an
 |---|---|
 | nap_caparray only, the other configurations without cells | 26 s |
 | every primitive, with the sizing run and the two layout faults | 115 s |
+| the front end's schematic added, with its ac, noise, cmrr and psrr benches over every corner and 30 samples | 147 s |
