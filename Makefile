@@ -33,7 +33,7 @@ CONFIGS = primitives bioamp pump
 # Expected units of the array, from the front end's capacitor table
 CAPARRAY_GROUPS = XP:INP=32 XN:INN=32 XP:V2N=2 XN:V2P=2 YP:V2P=25 YN:V2N=25 YP:OUTP=2 YN:OUTN=2
 
-.PHONY: all test check check-caparray check-pair check-rings signoff sizing pdk venv clean
+.PHONY: all test check check-caparray check-pair check-rings signoff sizing crossings pdk venv clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -116,13 +116,25 @@ sizing: build/run/sizing/device.txt
 test: all check $(VENV)/done
 	@$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all $(VENV)/done
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Run the ac bench at the crossings of the ranges, outside CI
+CROSSINGS = ss_0_3v0_low ff_70_3v0_high ff_70_3v0_low
+
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    echo "crossings: $$corner"; \
+	    signoff sim crossings/bioamp_crossings.toml ac --corner $$corner > build/crossings/$$corner.txt 2>&1 \
+	        || { cat build/crossings/$$corner.txt; exit 1; }; \
+	done
+	@tclsh crossings/report.tcl build/crossings "$(CROSSINGS)" doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -23,9 +23,15 @@ Where that test or run is not built yet, the table names what is planned, so you
      - Both halves are broken at once at the C4 plates, found by the nets they join. The differential loop gets
        antiphase injection and the common-mode loops in-phase injection. The polarity row (phase at 1 kHz within
        30° of 0°) guards the loop's sign.
-     - Planned: tests of ``bench/loop.py`` on a behavioural fully differential band-pass loop in both polarities,
-       where a one-net break must fail, and the ``loop_pm`` and ``polarity`` rows of ``signoff/bioamp.toml`` at
-       every corner. Not built yet.
+     - ``bench/loop.py`` breaks both nets of every loop at once. ``tests/test_loop_bench.py`` runs it on a
+       behavioural fully differential band-pass loop against hand values that the test solves from the case's
+       elements: the signal loop reads 90.57° and 56.96° at its two crossings (hand 90.57° and 56.96°), with
+       common-mode margins of 66.69° and 80.17°, and the same loop with A1 turned over reads −89.43°. A
+       netlist in which only V2P's C4 plate can be found is refused with a message. On the hand model a probe
+       on V2P alone peaks at −0.11 dB on the negative loop and reads 168.6° of margin on the positive one,
+       the two failures of this finding. ``signoff sim signoff/bioamp.toml loop`` meets the ``loop_pm`` row
+       on the schematic at every corner, 75.0° at worst (sf_0), and ``ac`` meets ``polarity`` (−9.9° at
+       worst). The rows on the extracted block are not built yet.
    * - 2
      - Sizing gm1 to the low-pass relation of Zhao et al., "A Low-Noise Integrated Bioamplifier with Active DC
        Offset Suppression", Section II, leaves out the noise gain (C3 + C4 + Cin1)/C3. The block then lands at
@@ -154,9 +160,13 @@ Cases found later by reading the plan are entered below in the same way as the t
        configuration holds its own rows ``step_recovery`` and ``power_up``, each at most 1 s at every corner.
      - ``tests/test_primitive_benches.py`` runs both elements at tt, 27 C. The gate-to-outer element passes
        0.0009 pA at 1 V against 6.1 pA for the drawn one, and the test holds it under a thousandth of the
-       drawn element. The ``pseudores_recovery`` row judges the drawn element at every corner. The
-       ``step_recovery`` and ``power_up`` rows are in ``signoff/pending`` until the block and its step and
-       power-up benches exist, so they are not built yet.
+       drawn element. The ``pseudores_recovery`` row judges the drawn element at every corner.
+       ``signoff sim signoff/bioamp.toml step`` and ``powerup`` run the block's schematic for 3000 ms at
+       every corner. The outputs leave saturation within about 1 ms of the step, and power-up meets its row
+       at every corner (0.98 ms at worst), but the step_recovery row is missed at the six corners at 0 and
+       27 C, which read the bench's length, and at sf, 70 C (1080 ms), because the recovery then follows
+       Req·(C1·C4/C2 + Cf) with Req near 200 Tohm. Both rows stay in ``signoff/pending``.
+       ``tests/test_block_transient.py`` holds both benches to hand values on first-order models.
 
 Review of the landed primitives
 -------------------------------
@@ -357,3 +367,13 @@ These cases were found while A1, A2 and their bias were drawn as schematics and 
      - No test holds the choice. The gmin floor and the source-stepping reading are written down in the
        README (section nap_bioamp), and the step and power-up benches, which settle the nodes in time, are
        not built yet.
+   * - Read at the C2 plates with the signal loop closed, A2's loop gives no usable margin, because the
+       circuit left behind is not stable by itself. The behavioural block of the loop tests read −57° with
+       every closed-loop pole in the left half-plane, and on the schematic the phase stepped by 110 to 136°
+       between adjacent points at tt, 27 C, ss, 0 C and fs, 70 C.
+     - The loop bench opens the signal loop for A2's loop: two more AC runs drive the C1 plates, and the bench
+       combines them so that those plates sit at AC ground. A2's loop then has four runs.
+     - ``tests/test_loop_bench.py`` (``test_a2_loop_needs_the_signal_loop_open``) finds a negative margin on
+       the hand model with the signal loop closed and a positive one with the C1 plates held, and the bench's
+       readings are held to the hand values. On the schematic the bench reads 81.8° at tt, 27 C, as the ota2
+       bench's loop_pm_deg does.

@@ -14,7 +14,7 @@ Every cell is drawn by a Tcl procedure from a parameter dict, in the style of th
 | nap_mirror, nap_mirror_n | layout/mirror.tcl | netlist/nap_mirror.spice, netlist/nap_mirror_n.spice | drc, lvs, pex and their ratio rows pass |
 | nap_pseudores | layout/pseudores.tcl | netlist/nap_pseudores.spice | drc, lvs, pex and its resistance, capacitance and recovery rows pass |
 | nap_bias, nap_ota1, nap_ota2 | | netlist/nap_bias.spice, netlist/nap_ota1.spice, netlist/nap_ota2.spice | schematics held to their benches at every corner; no layout yet |
-| nap_bioamp | | netlist/nap_bioamp.spice | schematic held to the ac, noise, cmrr and psrr benches at every corner and over 30 mismatch samples; no layout yet |
+| nap_bioamp | | netlist/nap_bioamp.spice | schematic held to the ac, noise, cmrr, psrr, loop, step and power-up benches at every corner, and over 30 mismatch samples where a row asks; step_recovery is missed at seven corners (signoff/pending); no layout yet |
 | nap_pump | | | not built yet |
 
 What is not built or not met yet is listed in signoff/pending, one row each with its reason. The list is printed at the end of every sign-off run.
@@ -216,6 +216,10 @@ Every block bench runs at the architecture's conditions: VCM at VDD/2 from the b
 - bench/cmrr.sp: AC at 1 kHz, once with a differential drive and once with a common-mode drive on the same operating point; cmrr.cmrr_db is 20·log10 of the differential gain over the differential output per volt of common mode. A common-mode gain under 1e-6 of the differential gain reads 120 dB and the bench says so, and a block that does not amplify reads 0 dB.
 - bench/psrr.sp: AC at 1 kHz on VDD, with VCM following VDD/2 and IBIAS an ideal source; psrr.psrr_db is the differential gain over the differential output per volt of VDD, capped at 120 dB when that output is under 1e-6 of the differential gain, with a message.
 
+- bench/loop.py: a command bench in Python that reads the block's four feedback loops by Tian's method and prints loop.pm_deg, the least phase margin over every loop and every unity crossing, beside each loop's least margin and each crossing. It copies $SIGNOFF_NETLIST into its run folder and flattens it, so it reads the hierarchical schematic and a flat extraction whose nets are split into NET__n pieces. Each loop is broken on its P and N sides at once: the terminals in the table below are moved onto a new net, joined to the old one by a series voltage source with a shunt current source. One deck holds every probe and runs on one ngspice thread, with the ac bench's conditions, nodesets and search for the operating point. Each loop has a voltage run and a current run from 1 uHz to 1 GHz at 100 points a decade, with every other probe at zero.
+
+- bench/step.sp and bench/powerup.sp: fixed-length transients for the step_recovery and power_up rows (subsection Step recovery and power-up).
+
 | Figure | tt_27 | Worst corner | 30 samples at tt_27 |
 |---|---|---|---|
 | ac.gain_db | 45.41 dB | 45.35 dB (ff_70) | 45.31 to 45.44 dB |
@@ -234,6 +238,57 @@ The corner figures come from `signoff sim signoff/bioamp.toml ac` (and noise, cm
 signoff/bioamp.toml sets gmin to 1e-14 S, with pivrel 0.1 and itl1 500. At 1e-15 S and below no operating point of the block was found at every corner, because the summing nodes are held only by the pseudo-resistors, whose current at the cold corners lies under ngspice's round-off, and sf, 0 C needs the larger pivot ratio and iteration count at 1e-14 S. That gmin holds the element at about 200 Tohm: the noise bench infers 168 Tohm at tt, 27 C and 250 Tohm at ss, 0 C, where the pseudores bench reads the drawn element at 675 Tohm at tt, 27 C with gmin at 1e-18 S. The cold high-pass corners, 0.08 to 0.12 Hz, are therefore gmin's, and the element alone would put the corner near 0.03 Hz at tt, 27 C. That errs towards a higher f_hp and a larger Req noise term, which the rows judge from above, and the hot corners, where Req is 2 to 40 Tohm, are the element's own. The step and power-up benches will need the same caution, because a lower Req makes the recovery look faster.
 
 With source stepping in place of gmin stepping the ac bench read the same operating point of every device at tt, 27 C but f_hp 14.3 Hz instead of 0.119 Hz and f_lp 6813 Hz instead of 6537 Hz, and the cmrr bench found no operating point in 19 of 30 samples. A gmin of 1e-12 S with gmin stepping reads 9.2 Hz there, so source stepping appears to leave a conductance of that order on the nodes for the AC analysis. The block benches therefore keep gmin stepping, with which every corner and sample converges.
+
+#### Step recovery and power-up
+
+bench/step.sp starts from the operating point as the ac bench does. At 10 ms it raises INP by 50 mV and lowers INN by 50 mV with a 1 us edge, and it runs for 3000 ms after the step at every corner, three times the step_recovery row's limit. step.settle_ms is the time from the step until OUTP − OUTN stays within 10 mV of its value at the step. The bench finds the last point outside the window and interpolates linearly to the next one. A run that ends outside the window reads 3000 ms, and so does an output that never leaves the window, because no recovery was seen. The bench also prints OUTP − OUTN before the step (pre_mv), at the end (end_mv) and at its largest excursion (peak_mv).
+
+bench/powerup.sp ramps VDD and IBIAS linearly from zero in 1 ms, with VCM at VDD/2 and both inputs at VCM, from every node at zero, and runs for 3000 ms. powerup.settle_ms is the later of outp_settle_ms and outn_settle_ms, each the time from the start of the ramp until that output stays within 10 mV of VCM. An output that never leaves the window reads 0. The figure follows the ramp (0.085, 0.838 and 8.4 ms for ramps of 0.1, 1 and 10 ms at tt_27).
+
+Both benches limit the time step to 1 ms and set trtol to 1. With the default trtol of 7 the step bench read 0.25 V between the outputs 2 ms after the step at tt_27, where steps of 5 us read 1.51 V, and the power-up bench at fs_70 ended with the outputs 0.7 and 1.0 V above VCM. Halving the limit moved no step figure by more than 0.4 % and left every power-up figure unchanged. At ss_70 a 50 us limit read 853.8 ms against the bench's 858.3 ms.
+
+| Corner | step.settle_ms | 30 s run | powerup.settle_ms |
+|---|---|---|---|
+| tt_27 | 3000 | 5442 | 0.838 |
+| tt_0 | 3000 | 9458 | 0.872 |
+| tt_70 | 344.6 | | 0.788 |
+| ss_0 | 3000 | 10507 | 0.976 |
+| ss_70 | 858.3 | | 0.886 |
+| ff_0 | 3000 | 7187 | 0.790 |
+| ff_70 | 125.0 | | 0.708 |
+| sf_0 | 3000 | 8737 | 0.943 |
+| sf_70 | 1079.6 | | 0.855 |
+| fs_0 | 3000 | 7652 | 0.807 |
+| fs_70 | 67.0 | | 0.721 |
+
+The figures come from `signoff sim signoff/bioamp.toml step` (and powerup) on the schematic at all eleven corners, about 2.5 s a corner. The 30 s column comes from the same deck with a 30 s length, run outside the bench. The step saturates the outputs (peak_mv 2.2 to 3.1 V), and they leave saturation within about 1 ms while the pseudo-resistors carry over 1 V. The rest of the recovery follows Req·(C1·C4/C2 + Cf) as Req rises. Below 70 C gmin holds Req near 200 Tohm, which gives a time constant of about 2 s, and the element alone (675 Tohm at tt_27) would recover more slowly still. The step_recovery row is therefore missed at the six corners at 0 and 27 C and at sf_70, and stays in signoff/pending.
+
+The schematic is symmetric, so the ramp moves XP and XN only in common mode, which the outputs do not carry. The summing nodes sit 113 to 336 mV above VCM 3 s after the start, where the element's resistance is lower than at the operating point (124 against 675 Tohm at 0.25 V and 0 V, tt_27), so f_hp stays higher for minutes after power-up. No bench measures that. The power_up row is judged at the corners only. In six mismatch samples at tt_27, five read 3000 ms, because one output ended 21 to 55 mV from VCM and stayed there for 30 s. That is mostly A1's output common-mode offset, and it is listed in signoff/pending.
+
+#### Feedback loops
+
+| Loop | Broken at | Injection | Figure |
+|---|---|---|---|
+| Signal loop (A1, C1, A2, C4) | C4 plates on V2P and V2N (capacitors joining V2P to XN and V2N to XP) | differential | loop.signal_pm_deg |
+| A2 with C1 and C2 | C2 plates on V2P and V2N, with the C1 plates on OUTP and OUTN held at AC ground | differential | loop.a2_pm_deg |
+| A1 common mode | every MOS gate and E or G controlling input on OUTP and OUTN | common | loop.a1_cm_pm_deg |
+| A2 common mode | the same on V2P and V2N | common | loop.a2_cm_pm_deg |
+
+A capacitor is a MIM instance or a C element, found on whichever piece of each net its plates land on. When a side's terminals lie on several pieces, the probe joins them to the piece that holds most of them. Every unity crossing counts, rising and falling. Each band above unity is read on its own branch of the phase, with the phase at the band's largest gain in (−180°, 180°], and the margin is 180° less the magnitude of the phase at the crossing. A loop above unity at 1 uHz whose gain changes by less than 1 dB over the first decade is DC-coupled, and that end counts as a crossing of its own, so a common-mode loop of the wrong sign reads about 0°.
+
+A2's loop is read with the signal loop opened. Two more runs drive the C1 plates, and the bench combines them so that those plates sit at AC ground. Read at the C2 plates with the signal loop closed, the remaining circuit is not stable by itself: the hand model of the tests then reads −57° on a block whose closed-loop poles all lie in the left half-plane, and on the schematic the phase jumped by 110 to 136° between adjacent points. This takes four AC runs for A2's loop, where the architecture plans two for each loop.
+
+The bench stops with a message, and prints no margin, when a nodeset net, a plate or a sense input of either side is missing, when a netlist line can't be read or ngspice reports an error, when a loop never reaches unity, is above unity at 1 GHz, or is above unity and still changing at 1 uHz, and when the phase steps by more than 90° between two points of a band. The last rule refuses peaks sharper than a Q of about 30, even on a sound block.
+
+| Figure | tt_27 | Worst corner |
+|---|---|---|
+| loop.pm_deg | 76.4° | 75.0° (sf_0) |
+| loop.signal_pm_deg | 91.7° | 91.1° (ss_70) |
+| loop.a2_pm_deg | 81.8° | 81.0° (ff_70) |
+| loop.a1_cm_pm_deg | 82.0° | 79.8° (ss_0) |
+| loop.a2_cm_pm_deg | 76.4° | 75.0° (sf_0) |
+
+The loop figures come from `signoff sim signoff/bioamp.toml loop` at all eleven corners, about 3 s a corner, and no mismatch samples were run. The signal loop crosses unity at the block's corners, rising at 0.086 to 9.2 Hz and falling at 5.2 to 6.3 kHz, with 91 to 94° at each. A2's loop also rises through unity at 0.5 to 59 mHz with 90°, and falls at 0.70 to 1.0 MHz. Its 81.8° at tt_27 equals the ota2 bench's loop_pm_deg. The common-mode loops cross near 250 to 360 kHz. The loop_pm row is met on the schematic and stays in signoff/pending until the block is extracted.
 
 #### Sizing and schematic
 
@@ -306,6 +361,8 @@ Two commands do all the set-up on a fresh machine.
 
     make signoff    # builds every layout and netlist from source, runs every sign-off configuration, prints signoff/pending
     make test       # the project's own tests
+
+`make crossings` runs outside CI. It takes the front end's ac bench to the three crossings of the ranges that no corner of the specification holds (ss at 0 C and 3.0 V with low passives, ff at 70 C and 3.0 V with high and with low passives), through crossings/bioamp_crossings.toml, and writes doc/crossings.rst with crossings/report.tcl. tests/fixtures/crossings holds the outputs of the run that wrote the committed report.
 
 `make` alone builds every GDS under build/gds/ from layout/*.tcl, with Magic in batch and the PDK's magicrc. Each cell builds in its own folder under build/run/, so `make -j` is safe. `make check` runs the layout checks on the built cells.
 
