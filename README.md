@@ -403,3 +403,4 @@ The run was timed on two cores with the command below, from a fresh clone and an
 | nap_caparray only, the other configurations without cells | 26 s |
 | every primitive, with the sizing run and the two layout faults | 115 s |
 | the front end's schematic added, with its ac, noise, cmrr and psrr benches over every corner and 30 samples | 147 s |
+| the loop, step and power-up benches added at every corner | 239 s |
