@@ -30,55 +30,35 @@ set strict_errorhandling
 option trtol=1
 tran 10u $&run_length 0 1m uic
 
-* Read each output against VCM
-let errp = v(outp) - v(vcm)
-let errn = v(outn) - v(vcm)
-let points = length(time)
-let index = vector(points)
-let outp_end_mv = errp[points - 1] * 1e3
-let outn_end_mv = errn[points - 1] * 1e3
-let length_ms = run_length * 1e3
-
-* Find each output's last exit from the 10 mV window
+* Read each output's last exit from the 10 mV window about VCM
 * The exit lies between the last point outside and the next one, with the
 * error taken as linear in time. An output that never leaves the window
 * settles at the start of the ramp.
-let outp_settle_ms = length_ms
-let outside = abs(errp) gt 10m
-let last = maximum((index + 1) * outside) - 1
-if last lt 0
-  let outp_settle_ms = 0
-else
-  if last eq points - 1
-    echo "powerup: OUTP is outside the 10 mV window at the end of the bench"
+let points = length(time)
+let index = vector(points)
+let length_ms = run_length * 1e3
+foreach side outp outn
+  let error = v($side) - v(vcm)
+  let {$side}_end_mv = error[points - 1] * 1e3
+  let settle = length_ms
+  let outside = abs(error) gt 10m
+  let last = maximum((index + 1) * outside) - 1
+  if last lt 0
+    let settle = 0
   else
-    let next = last + 1
-    let edge = 10m
-    if errp[last] lt 0
-      let edge = -10m
+    if last eq points - 1
+      echo "powerup: $side is outside the 10 mV window at the end of the bench"
+    else
+      let next = last + 1
+      let edge = 10m
+      if error[last] lt 0
+        let edge = -10m
+      end
+      let share = (edge - error[last]) / (error[next] - error[last])
+      let settle = (time[last] + share * (time[next] - time[last])) * 1e3
     end
-    let share = (edge - errp[last]) / (errp[next] - errp[last])
-    let outp_settle_ms = (time[last] + share * (time[next] - time[last])) * 1e3
   end
-end
-
-let outn_settle_ms = length_ms
-let outside = abs(errn) gt 10m
-let last = maximum((index + 1) * outside) - 1
-if last lt 0
-  let outn_settle_ms = 0
-else
-  if last eq points - 1
-    echo "powerup: OUTN is outside the 10 mV window at the end of the bench"
-  else
-    let next = last + 1
-    let edge = 10m
-    if errn[last] lt 0
-      let edge = -10m
-    end
-    let share = (edge - errn[last]) / (errn[next] - errn[last])
-    let outn_settle_ms = (time[last] + share * (time[next] - time[last])) * 1e3
-  end
+  let {$side}_settle_ms = settle
 end
 
 * Take the later output

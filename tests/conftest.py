@@ -98,3 +98,18 @@ def run_bench(bench, case, folder, options="gmin=1e-15", corner=None):
     result = run_ngspice(path, folder, timeout=300)
     print(result.stdout[-3000:], result.stderr[-1000:])
     return result, figures(result.stdout)
+
+
+# Numbers and parameter assignments as SPICE writes them
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def assignments(text):
+    return {key: spice_number(value) for key, value in re.findall(r"(\w+)=(\S+)", text)}

@@ -7,14 +7,13 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import CASES, run_bench
+from conftest import CASES, assignments, run_bench
 
 FIGURES = ["gain_db", "f_hp_hz", "f_lp_hz", "idd_ua", "phase_deg"]
 NODES = ["OUTP", "OUTN", "XP", "XN", "YP", "YN", "V2P", "V2N"]
 BENCH_LOAD = 1e-12
 IBIAS_UA = 0.1
 A2_DC_PATH = 1e16
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Cases the bench reads, and cases that must give the failing values
 READ = [
@@ -35,17 +34,6 @@ FAILING_VALUES = [
     "bioamp_ac_attenuator.spice",
     "bioamp_ac_shorted_outputs.spice",
 ]
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def assignments(text):
-    return {key: spice_number(value) for key, value in re.findall(r"(\w+)=(\S+)", text)}
 
 
 def model_defaults():

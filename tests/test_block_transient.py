@@ -7,26 +7,14 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import CASES, ROOT, run_bench
+from conftest import CASES, ROOT, assignments, run_bench
 
 WINDOW = 0.01
 STEP = 0.1
 VDD = 3.3
 GRID = 3_000_001
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 STEP_FIGURES = ["settle_ms", "pre_mv", "end_mv", "peak_mv", "length_ms"]
 POWERUP_FIGURES = ["settle_ms", "outp_settle_ms", "outn_settle_ms", "outp_end_mv", "outn_end_mv", "length_ms"]
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def assignments(text):
-    return {key: spice_number(value) for key, value in re.findall(r"(\w+)=(\S+)", text)}
 
 
 def bench_timing(bench):

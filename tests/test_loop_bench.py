@@ -12,13 +12,12 @@ import pytest
 import scipy.linalg
 from scipy.optimize import brentq
 
-from conftest import CASES, ROOT, figures
+from conftest import CASES, ROOT, figures, spice_number
 
 SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "bench" / "loop.py")
 loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 HEADER = "* Test header\n.param vdd=3.3\n.temp 27\n.option gmin=1e-14 pivrel=0.1 itl1=500\n"
 AC_GROUNDS = {"0", "vss", "vdd", "vcm", "inp", "inn"}
 BENCH_LOADS = [("cloadp", "c", ["outp", "0"], 1e-12), ("cloadn", "c", ["outn", "0"], 1e-12)]
@@ -65,13 +64,6 @@ REFUSED = [
 
 
 # Hand model of a flat behavioural case
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
 
 def case_elements(case):
     """R, C, E and G elements of the case's nap_bioamp, with the bench's output loads."""

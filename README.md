@@ -243,7 +243,7 @@ With source stepping in place of gmin stepping the ac bench read the same operat
 
 bench/step.sp starts from the operating point as the ac bench does. At 10 ms it raises INP by 50 mV and lowers INN by 50 mV with a 1 us edge, and it runs for 3000 ms after the step at every corner, three times the step_recovery row's limit. step.settle_ms is the time from the step until OUTP − OUTN stays within 10 mV of its value at the step. The bench finds the last point outside the window and interpolates linearly to the next one. A run that ends outside the window reads 3000 ms, and so does an output that never leaves the window, because no recovery was seen. The bench also prints OUTP − OUTN before the step (pre_mv), at the end (end_mv) and at its largest excursion (peak_mv).
 
-bench/powerup.sp ramps VDD and IBIAS linearly from zero in 1 ms, with VCM at VDD/2 and both inputs at VCM, from every node at zero, and runs for 3000 ms. powerup.settle_ms is the later of outp_settle_ms and outn_settle_ms, each the time from the start of the ramp until that output stays within 10 mV of VCM. An output that never leaves the window reads 0. The figure follows the ramp (0.085, 0.838 and 8.4 ms for ramps of 0.1, 1 and 10 ms at tt_27).
+bench/powerup.sp ramps VDD and IBIAS linearly from zero in 1 ms, with VCM at VDD/2 and both inputs at VCM, from every node at zero, and runs for 3000 ms. powerup.settle_ms is the later of outp_settle_ms and outn_settle_ms, each the time from the start of the ramp until that output stays within 10 mV of VCM. An output that never leaves the window reads 0, so a cell whose outputs only follow VCM would meet this row, and only the gain row would catch it (case powerup_follower). The figure follows the ramp (0.085, 0.838 and 8.4 ms for ramps of 0.1, 1 and 10 ms at tt_27).
 
 Both benches limit the time step to 1 ms and set trtol to 1. With the default trtol of 7 the step bench read 0.25 V between the outputs 2 ms after the step at tt_27, where steps of 5 us read 1.51 V, and the power-up bench at fs_70 ended with the outputs 0.7 and 1.0 V above VCM. Halving the limit moved no step figure by more than 0.4 % and left every power-up figure unchanged. At ss_70 a 50 us limit read 853.8 ms against the bench's 858.3 ms.
 
