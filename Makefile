@@ -3,6 +3,9 @@
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
+# Build every cell and netlist when make is run alone
+.DEFAULT_GOAL := all
+
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -10,7 +13,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
 # Cells, each from its generator in layout/
-CELLS = nap_caparray nap_pair nap_ringn nap_ringp nap_pseudores nap_mirror nap_mirror_n
+CELLS = nap_caparray nap_pair nap_ringn nap_ringp nap_pseudores nap_mirror nap_mirror_n nap_ota1 nap_ota2 nap_bias nap_prbias
 nap_caparray_SOURCE = layout/caparray.tcl
 nap_caparray_PROC = nap::caparray
 nap_pair_SOURCE = layout/pair.tcl
@@ -25,9 +28,25 @@ nap_mirror_SOURCE = layout/mirror.tcl
 nap_mirror_PROC = nap::mirror_p
 nap_mirror_n_SOURCE = layout/mirror.tcl
 nap_mirror_n_PROC = nap::mirror_n
+nap_ota1_SOURCE = layout/ota.tcl
+nap_ota1_PROC = nap::ota1
+nap_ota2_SOURCE = layout/ota.tcl
+nap_ota2_PROC = nap::ota2
+nap_bias_SOURCE = layout/bias.tcl
+nap_bias_PROC = nap::bias
+nap_prbias_SOURCE = layout/bias.tcl
+nap_prbias_PROC = nap::prbias
 
 GDS = $(CELLS:%=build/gds/%.gds)
-NETLISTS = netlist/nap_caparray.spice netlist/nap_mirror.spice netlist/nap_mirror_n.spice
+
+# The amplifiers draw with the pair's and the mirror's routines
+build/gds/nap_ota1.gds build/gds/nap_ota2.gds: layout/pair.tcl layout/mirror.tcl
+
+# The bias cells draw with the amplifiers' routines
+build/gds/nap_bias.gds build/gds/nap_prbias.gds: layout/ota.tcl layout/pair.tcl layout/mirror.tcl
+
+NETLISTS = netlist/nap_caparray.spice netlist/nap_mirror.spice netlist/nap_mirror_n.spice \
+    netlist/nap_pseudores.spice netlist/nap_prbias.spice
 CONFIGS = primitives bioamp pump
 
 # Expected units of the array, from the front end's capacitor table
@@ -44,6 +63,10 @@ netlist/nap_caparray.spice: netlist/caparray.tcl
 
 netlist/nap_mirror.spice netlist/nap_mirror_n.spice &: netlist/mirror.tcl
 	@echo "netlist: nap_mirror, nap_mirror_n"
+	@tclsh $< netlist
+
+netlist/nap_pseudores.spice netlist/nap_prbias.spice &: netlist/pseudores.tcl
+	@echo "netlist: nap_pseudores, nap_prbias"
 	@tclsh $< netlist
 
 pdk:

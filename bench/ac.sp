@@ -15,6 +15,21 @@ VIN drive 0 dc 0 ac 1
 EINP inp vcm drive 0 0.5
 EINN inn vcm drive 0 -0.5
 
+* One pseudo-resistor pair with its own bias, off the block's supply figure
+* It is read at zero bias, as the pseudores bench reads it, and beside it one
+* 50 fF unit of the array, whose corner sets C1 C4 / C2 = 0.16 of a unit.
+VDDR vddr 0 {vdd}
+IBIASR vddr ibiasr 100n
+XBIASR ibiasr rbn1 rbn2 rpg rbt rcn rcp rng vddr 0 nap_bias
+XPRBR rng ibiasr rrp rrn vddr 0 nap_prbias
+XREQR ra rb ra2 rb2 rrp rrn vddr 0 nap_pseudores
+VRA ra 0 dc {vdd/2} ac 0
+VRB rb 0 dc {vdd/2}
+VRA2 ra2 0 dc {vdd/2} ac 0
+VRB2 rb2 0 dc {vdd/2}
+XUNIT unit 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+VUNIT unit 0 dc {vdd/2} ac 0
+
 * Start the floating nets at mid supply
 * The summing nodes are held at DC only by the pseudo-resistors, whose current
 * at the cold corners lies under ngspice's round-off, so the operating point
@@ -108,6 +123,45 @@ else
   end
 end
 
+* Read the pseudo-resistor pair at 1 mHz, and its capacitance and the unit's at 1 kHz
+* Only these sources drive the AC runs below. The corner follows the mean
+* conductance of the pair, because it is the differential response's.
+alter vin acmag = 0
+alter vra acmag = 1
+alter vra2 acmag = 1
+ac lin 1 1m 1m
+set element_plot = $curplot
+let g = (real(i(vrb)) + real(i(vrb2))) / 2
+let req_element_tohm = 0
+if real(i(vrb)) gt 0 & real(i(vrb2)) gt 0
+  let req_element_tohm = 1 / g / 1e12
+end
+alter vunit acmag = 1
+ac lin 1 1k 1k
+set caps_plot = $curplot
+let omega = 2 * pi * real(frequency)
+let cf = (imag(i(vrb)) + imag(i(vrb2))) / 2 / omega
+let unit = -imag(i(vunit)) / omega
+if unit le 0
+  echo "ac: the array unit reads no capacitance"
+  let stop = 1 / 0
+  quit 1
+end
+
+* Infer Req from the high-pass corner and compare it with the element's own
+* A Req that gmin or a leak holds would read apart from the element's.
+let feedback = 0.16 * unit + cf
+let req_inferred_tohm = 1 / (2 * pi * {$sweep_plot}.f_hp_hz * feedback) / 1e12
+let req_element = {$element_plot}.req_element_tohm
+let req_err_pct = 1e6
+if req_element gt 0
+  let req_err_pct = (req_inferred_tohm / req_element - 1) * 100
+else
+  echo "ac: the pseudo-resistor copy passes no in-phase current on one side"
+end
+let cf_ff = cf * 1e15
+let unit_ff = unit * 1e15
+
 * Print the figures
 setplot $figures
 let idd_ua = {$op_plot}.idd_ua
@@ -115,7 +169,12 @@ let gain_db = {$mid_plot}.gain_db
 let phase_deg = {$mid_plot}.phase_deg
 let f_hp_hz = {$sweep_plot}.f_hp_hz
 let f_lp_hz = {$sweep_plot}.f_lp_hz
+let req_element_tohm = {$element_plot}.req_element_tohm
+foreach name req_inferred_tohm req_err_pct cf_ff unit_ff
+  let {$name} = {$caps_plot}.{$name}
+end
 print gain_db f_hp_hz f_lp_hz idd_ua phase_deg
+print req_inferred_tohm req_element_tohm req_err_pct cf_ff unit_ff
 .endc
 
 .end

@@ -20,13 +20,16 @@ LA2N o2p a2n 1e12
 set noaskquit
 set strict_errorhandling
 
+
+* Find the operating point as the ota benches do
+optran 1 1 1 0 1u 0
+op
 .endc
 
-* Find the operating point and refuse one outside the rails
-.include $ROOT/bench/op_search.ctl
+* Stop on an operating point with a node outside the rails
+.include $ROOT/bench/op_check.ctl
 
 .control
-setplot $op_search_plot
 
 * Margin from saturation, |Vds| - |Vdsat|, of one device of each kind
 * The triode devices of the common-mode feedback are left out, because they are

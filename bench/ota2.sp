@@ -47,20 +47,34 @@ let c2 = 1.25e-12
 let c4 = 100e-15
 let inductor = @lfbp[inductance]
 
+
+* Find the operating point by a direct Newton step, then by gmin stepping and
+* source stepping, with no transient fallback
+* Save node voltages beside the device currents, which the queries of the
+* load and the inductor above would otherwise leave out of the plot.
+optran 1 1 1 0 1u 0
+save all
+op
+set op_plot = $curplot
 .endc
 
-* Find the operating point and refuse one outside the rails
-.include $ROOT/bench/op_search.ctl
+* Stop on an operating point with a node outside the rails
+.include $ROOT/bench/op_check.ctl
 
 .control
+
+* Save node voltages and source currents only from here on
+* Device currents are saved for the operating point alone, because ngspice
+* can't save a resistor's current in an AC analysis.
+delete all
+save all
 
 * Keep the figures in a plot of their own
 setplot new
 set figures = $curplot
 
 * Read the operating point
-setplot $op_search_plot
-set op_plot = $curplot
+setplot $op_plot
 let idd_ua = -i(vdd) * 1e6
 let vop_mv = (v(outp) - v(vcm)) * 1e3
 let von_mv = (v(outn) - v(vcm)) * 1e3
@@ -72,7 +86,7 @@ let vocm_mv = outp_farther * vop_mv + (1 - outp_farther) * von_mv
 
 * Read the folded branch currents, the currents of the NMOS cascodes
 shell rm -f branch.raw
-shell python3 $ROOT/bench/ota_branch.py op_search.raw cells.spice nap_ota2 xdut branch.raw
+shell python3 $ROOT/bench/ota_branch.py op_check.raw cells.spice nap_ota2 xdut branch.raw
 load branch.raw
 set branch_plot = $curplot
 strcmp branch_same $branch_plot $op_plot

@@ -18,8 +18,8 @@ class NetlistError(Exception):
 
 
 def base_net(net):
-    # Pieces of a net under resistance extraction are NET__n
-    return re.sub(r"__\d+$", "", net).upper()
+    # Strip the piece suffix of resistance extraction (NET__3, NET__label3xt1, net__a_n7540_32600t0)
+    return re.sub(r"__.*$", "", net).upper()
 
 
 def cell_lines(path, cell):
@@ -50,15 +50,25 @@ def cell_lines(path, cell):
 
 
 def cascodes(lines):
-    """NMOS cascodes of each output: an nfet with its drain on the output and its gate on CN."""
+    """NMOS cascodes of each output: an nfet with its gate on CN and a drain or source on it.
+
+    The extraction may name the output terminal the source, since the device is
+    symmetric. ngspice reports the drain current of the PDK's nfet in the sense of
+    conduction for either naming (checked on a device with its drain 1 V under its
+    source), so both namings add with the same sign.
+    """
     found = {output: [] for output in OUTPUTS}
     for line in lines:
         words = [word for word in line.split() if "=" not in word]
         if not words[0].upper().startswith("X") or len(words) != 6 or words[5] != NFET:
             continue
-        drain, gate = base_net(words[1]), base_net(words[2])
-        if drain in found and gate == CASCODE_GATE:
+        drain, gate, source = base_net(words[1]), base_net(words[2]), base_net(words[3])
+        if gate != CASCODE_GATE:
+            continue
+        if drain in found:
             found[drain].append(words[0].lower())
+        elif source in found:
+            found[source].append(words[0].lower())
     for output, devices in found.items():
         if not devices:
             raise NetlistError(f"no NMOS cascode with its drain on {output} and its gate on {CASCODE_GATE}")

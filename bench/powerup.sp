@@ -26,10 +26,15 @@ VIN drive 0 dc 0 ac 1 sin(0 {tone_amp} {tone_hz} {tone_at})
 EINP inp vcm drive 0 0.5
 EINN inn vcm drive 0 -0.5
 
-* Break the time steps every 12.5 us while the tone runs
+* Break the time steps every 25 us while the tone runs, 40 points a cycle
 * Each edge of this pulse is a breakpoint of the transient, so the tone is
-* sampled finely although the run's time step limit is 1 ms.
-VTICK tick 0 pulse(0 1 {tone_at} 1u 1u 11.5u 25u)
+* sampled finely although the run's time step limit is 1 ms. The edges are
+* evenly spaced, because after a breakpoint ngspice steps a tenth of the gap to
+* the next: edges 1 us and 11.5 us apart took 19177 points and 66 s at tt_27,
+* these 6701 points and 24 s, and the tone's gain moved by 0.0005 dB. ngspice
+* takes a zero pulse width as the run's length, so rise, width and fall are
+* equal.
+VTICK tick 0 pulse(0 1 {tone_at} 25u 25u 25u 100u)
 RTICK tick 0 1meg
 
 * Start the floating nets at mid supply for the operating point

@@ -3,56 +3,57 @@ Pseudo-resistors of nap_pseudores
 * Terminals at mid supply, so that each element sits at zero bias
 .param vbias = {vdd/2}
 
-* Supply for the range check of the operating point
-* The cell has no supply terminal, and a VDD source would add a node to the
-* matrix. That alone moved the P element's Cf by 1 % at tt, 27 C, by round-off,
-* so the supply is given to the check as a vector of the operating point.
-.csparam supply = {vdd}
+* Supply and the bias network of the elements
+* IBIAS is 100 nA from the supply, as in the front end. The elements take
+* their bias current from the supply through a sense source on the first copy.
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 100n
+XBIAS ibias bn1 bn2 pg bt cn cp ng vdd 0 nap_bias
+XPRB ng ibias rp rn vdd 0 nap_prbias
+VSENSE vdd vdd_sensed 0
 
 * One copy for each driven element and each DC voltage across it (A above B),
 * the other terminals at AC ground
-.subckt drive_copy ref params: drv_p=0 drv_n=0 across=0
-XDUT ap bp an bn ref nap_pseudores
+.subckt drive_copy ref rp rn supply params: drv_p=0 drv_n=0 across=0
+XDUT ap bp an bn rp rn supply ref nap_pseudores
 VAP ap ref dc {vbias + across} ac {drv_p}
 VBP bp ref dc {vbias} ac 0
 VAN an ref dc {vbias + across} ac {drv_n}
 VBN bn ref dc {vbias} ac 0
 .ends drive_copy
 
-XP 0 drive_copy drv_p=1 drv_n=0
-XN 0 drive_copy drv_p=0 drv_n=1
+XP 0 rp rn vdd_sensed drive_copy drv_p=1 drv_n=0
+XN 0 rp rn vdd drive_copy drv_p=0 drv_n=1
 
 * Copies under offset, as when an output swings about its summing node
-Xp_250mv 0 drive_copy drv_p=1 across=0.25
-Xp_m250mv 0 drive_copy drv_p=1 across=-0.25
-Xp_500mv 0 drive_copy drv_p=1 across=0.5
-Xp_m500mv 0 drive_copy drv_p=1 across=-0.5
-Xn_250mv 0 drive_copy drv_n=1 across=0.25
-Xn_m250mv 0 drive_copy drv_n=1 across=-0.25
-Xn_500mv 0 drive_copy drv_n=1 across=0.5
-Xn_m500mv 0 drive_copy drv_n=1 across=-0.5
+* Both elements of a copy are driven, because at 1 mHz only their in-phase
+* currents are read, and each flows into its own B terminal.
+X250mv 0 rp rn vdd drive_copy drv_p=1 drv_n=1 across=0.25
+Xm250mv 0 rp rn vdd drive_copy drv_p=1 drv_n=1 across=-0.25
+X500mv 0 rp rn vdd drive_copy drv_p=1 drv_n=1 across=0.5
+Xm500mv 0 rp rn vdd drive_copy drv_p=1 drv_n=1 across=-0.5
 
-* Copy for the large-signal currents, both A terminals swept about B
-XDC da dbp da dbn 0 nap_pseudores
+* Copy for the large-signal currents, both A terminals stepped about B
+XDC da dbp da dbn rp rn vdd 0 nap_pseudores
 VDA da 0 dc {vbias}
 VDBP dbp 0 dc {vbias}
 VDBN dbn 0 dc {vbias}
 
 * Well-to-substrate diode, which the extraction leaves out. Each device's n-well
-* is drawn 3.44 x 1.16 um on its outer terminal, and B faces the summing node.
+* is drawn 2.88 x 1.08 um on its outer terminal, and B faces the summing node.
 * The diode is placed at a million times the drawn well and its current divided
 * by a million, because gmin across one drawn well passes more than its leakage
 * at 0 C. The junction multipliers scale only the diode capacitance, which no
 * reading here uses.
-.param well_area = 3.9904
-.param well_perimeter = 9.2
+.param well_area = 3.1104
+.param well_perimeter = 7.92
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = 1
 .param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult = 1
 .include $PDK_ROOT/sky130A/libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice
 
 * Copy for the well leakage: A terminals held as outputs, B terminals stepped
 * below them, each element's current and the well's read apart
-XW wa wbp wa wbn 0 nap_pseudores
+XW wa wbp wa wbn rp rn vdd 0 nap_pseudores
 VWA wa 0 dc {vbias}
 VWX wa wb dc 0 ac 1
 VSBP wbp wb dc 0
@@ -70,15 +71,23 @@ set noaskquit
 set strict_errorhandling
 optran 1 1 1 0 1u 0
 op
-
-let vdd = supply
-settype voltage vdd
 .endc
 
 * Stop on an operating point with a node outside the rails
 .include $ROOT/bench/op_check.ctl
 
 .control
+
+* Stop when the elements draw no bias current
+* Without their bias the elements' gates float, and the readings below would
+* describe a circuit that the front end never holds.
+let bias_pa = i(vsense) * 1e12
+if bias_pa lt 1
+  echo "pseudores: the elements draw $&bias_pa pA of bias current, so their bias is missing"
+  let stop = 1 / 0
+  quit 1
+end
+print bias_pa
 
 * Read each element at 1 mHz from its in-phase current
 * Every figure starts at a value that fails its row. An element's own figures
@@ -119,7 +128,7 @@ print r_tohm
 * Read each element under offset, with the same rule
 foreach element p n
   foreach across 250mv m250mv 500mv m500mv
-    let g = real(i(v.x{$element}_{$across}.vb{$element}))
+    let g = real(i(v.x{$across}.vb{$element}))
     let r_{$element}_{$across}_tohm = 0
     let read_{$element}_{$across} = 0
     if g > 0
@@ -172,25 +181,45 @@ end
 print cf_ff
 
 * Currents at 0.1 V and 1 V across each element, both signs (pA, into B)
-* Tighten abstol for the sweep alone. At its default of 1 pA, a point with no
-* free node is accepted after one step, its current only extrapolated from the
-* point before, and the recovery row's limit is 0.1 pA.
+* Tighten abstol for these operating points alone. At its default of 1 pA, a
+* point with no free node is accepted after one step, and the recovery row's
+* limit is 0.1 pA.
 op
-let low = v(dbp) - 1
-let high = v(dbp) + 1
+set level_op = $curplot
+setplot new
+set currents = $curplot
+let level = {$level_op}.dbp
 option abstol=1e-15
-dc vda $&low $&high 0.1
+let across = level + -1
+alter vda dc = $&across
+op
+set point = $curplot
+setplot $currents
+let i_p_m1v_pa = {$point}.vdbp#branch * 1e12
+let i_n_m1v_pa = {$point}.vdbn#branch * 1e12
+let across = level + -0.1
+alter vda dc = $&across
+op
+set point = $curplot
+setplot $currents
+let i_p_m100mv_pa = {$point}.vdbp#branch * 1e12
+let i_n_m100mv_pa = {$point}.vdbn#branch * 1e12
+let across = level + 0.1
+alter vda dc = $&across
+op
+set point = $curplot
+setplot $currents
+let i_p_100mv_pa = {$point}.vdbp#branch * 1e12
+let i_n_100mv_pa = {$point}.vdbn#branch * 1e12
+let across = level + 1
+alter vda dc = $&across
+op
+set point = $curplot
+setplot $currents
+let i_p_1v_pa = {$point}.vdbp#branch * 1e12
+let i_n_1v_pa = {$point}.vdbn#branch * 1e12
+alter vda dc = $&level
 option abstol=1e-12
-let ip = i(vdbp) * 1e12
-let in = i(vdbn) * 1e12
-let i_p_m1v_pa = ip[0]
-let i_p_m100mv_pa = ip[9]
-let i_p_100mv_pa = ip[11]
-let i_p_1v_pa = ip[20]
-let i_n_m1v_pa = in[0]
-let i_n_m100mv_pa = in[9]
-let i_n_100mv_pa = in[11]
-let i_n_1v_pa = in[20]
 print i_p_m1v_pa i_p_m100mv_pa i_p_100mv_pa i_p_1v_pa
 print i_n_m1v_pa i_n_m100mv_pa i_n_100mv_pa i_n_1v_pa
 
@@ -198,10 +227,10 @@ print i_n_m1v_pa i_n_m100mv_pa i_n_100mv_pa i_n_1v_pa
 let i_1v_min_pa = 0
 if $?both_read
   let ends = vector(4)
-  let ends[0] = abs(ip[0])
-  let ends[1] = abs(ip[20])
-  let ends[2] = abs(in[0])
-  let ends[3] = abs(in[20])
+  let ends[0] = abs(i_p_m1v_pa)
+  let ends[1] = abs(i_p_1v_pa)
+  let ends[2] = abs(i_n_m1v_pa)
+  let ends[3] = abs(i_n_1v_pa)
   let i_1v_min_pa = minimum(ends)
 end
 print i_1v_min_pa

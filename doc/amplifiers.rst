@@ -77,6 +77,22 @@ the body resistance turns negative. Without the clamps the ota1 bench reached it
 the AC analyses of some samples and corners (19.6 dB of DC gain at ff_0), although the op command
 before it had found the right point, and the block's power-up bench read its 3000 ms at ff_70.
 
+The layout (layout/bias.tcl, nap::bias) uses the amplifiers' rows, tracks and columns. Every device is
+drawn as one unit at its schematic size, because the PDK's models depend on the drawn width: with the
+8/16 and 8/8 um references drawn as two 4 um halves, which LVS merges, A1's branch read 323 nA instead
+of 200 nA on the extraction. The 8/16 um row holds ``D O1 R1 O2 O4 D`` and the 8/8 um row
+``D O5 O3 R1 O8 O5 D``, with R1 the diode and D a dummy, so the diode sits on the centroid of A1's two
+sink-reference units (O5). The 400 um resistor is one PDK device folded five times, with its folds
+shortened by the 0.43 um that Magic extracts for each bend, so it extracts at 400.02 um. The upper CP
+diode sits in its own well on CPM. The cell covers 19612 um² and passes drc, lvs and pex in both
+configurations. With the extracted bias and amplifiers, ``signoff sim signoff/bioamp.toml ota1 ota2
+--corner tt_27 --samples 0`` read A1's branch at 203.4 nA before the resistor's folds were shortened,
+and 200.35 nA with the folds shortened (output common mode −1.07 mV), against 200.2 nA on the
+schematics.
+
+nap_prbias (same file, nap::prbias) is drawn in rows of 0.42 um units: each stage's diode units with
+their output units interleaved in the middle row and dummies at the row ends. It covers 18489 um².
+
 nap_ota1
 --------
 
@@ -140,12 +156,14 @@ nfets with the drain on OUTP or OUTN and the gate on CN, on any piece of a split
 currents from the operating point. A netlist without such a device on either output, or a current
 that the operating point lacks, stops the bench with an ngspice error and no figure.
 
-The operating point is searched from a fresh start, first by a direct Newton step with source
-stepping, then by gmin stepping. bench/op_range.py reads each solution and refuses one with any node
-outside −0.5 V to VDD + 0.5 V, and the bench stops with an ngspice error when neither method gives an
-accepted point. The later analyses find their operating points again with the accepted method.
-Device currents are saved for the operating point only, because ngspice can't save a resistor's
-current in an AC analysis.
+The operating point is found by a direct Newton step, then by gmin stepping and source stepping, with
+no transient fallback. bench/op_range.py reads it, and the bench stops with an ngspice error when any
+node lies outside −0.5 V to VDD + 0.5 V. Device currents are saved for the operating point only,
+because ngspice can't save a resistor's current in an AC analysis. A search that tried a second method
+after a refused or failed first one was dropped: ngspice prints an error for the failed method, and
+signoff voids a run on any ngspice error, although the bench had recovered. With the clamps on the
+resistor nodes the second solution no longer exists, and every corner and sample converges at the
+configuration's gmin of 1e-18 S.
 
 .. list-table:: Ota1 bench figures
    :header-rows: 1
@@ -231,7 +249,7 @@ reaches the input attenuated by about 0.07.
    * - VDD, VSS
      - supply
 
-The ota2 bench works like the ota1 bench, with the same search for the operating point, but reads the
+The ota2 bench works like the ota1 bench, with the same operating point and range check, but reads the
 DC gain at 10 Hz. It first reads A2's input capacitance Cin2 at 100 kHz. It then loads each output
 with C4 plus C2 in series with C1 + Cin2, and prints the margin of A2's loop in the block at
 β = C2/(C1 + C2 + Cin2). It prints the branch and common-mode figures as the ota1 bench does.
@@ -290,10 +308,172 @@ to +40 mV of VCM over 30 samples at tt_27 (sigma 21 mV), and now from −33.8 to
 13 mV). The longer sinks (1/16 against 1/8 um) lower A2's input noise from 28.1 to 21.7 uVrms at
 tt_27.
 
+Layout of the amplifiers
+------------------------
+
+layout/ota.tcl draws both amplifiers with one procedure, nap::ota, from a parameter dict, and nap::ota1
+and nap::ota2 hold the two sets. Every group is a row of unit devices with a dummy at each end and a
+tap between units, and the P and N halves are mirror images about one vertical axis, the F1 and OUTN
+side on the left. Sources and drains run down to metal 2 tracks under each row and gates up to tracks
+over it, and the tracks reach metal 3 columns beside the rows. A p-tap ring surrounds the NMOS rows,
+an n-well with its n-tap ring holds the PMOS rows, and a substrate ring surrounds the amplifier. INP
+and INN leave through the top edge on metal 3, INP left of the axis, so the top edge must face the
+capacitor array when you place the amplifier. The other ports are labelled on metal 3 at the top of
+their columns.
+
+.. list-table:: Rows of the amplifiers, from the bottom
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Group
+     - nap_ota1
+     - nap_ota2
+   * - common-mode pairs' tails
+     - two rows, crossed
+     - one unit a side
+   * - common-mode pairs
+     - one unit each, mirrored
+     - one unit each, mirrored
+   * - degeneration resistors
+     - R1 and R2 stacked between two dummies
+     - none
+   * - sinks
+     - two rows, common centroid
+     - ABA over BAB
+   * - NMOS cascodes, triode devices, loads, PMOS cascodes
+     - mirrored pairs, the replica's devices on the axis
+     - the same, with a two-unit replica
+   * - resistor clamps
+     - mirrored pair
+     - none
+   * - tail and its cascodes
+     - 12 units each
+     - 2 units each
+   * - input pair
+     - nap_pair with its guard ring
+     - two rows, crossed, in the n-well
+
+The groups with one unit a side (cascodes, loads, triode devices, common-mode pairs and clamps) are
+mirror pairs, not common centroid, because splitting them would change the schematic's devices. A2's
+three sink units a side are matched in x but lie a third of a row apart in y. Dummies have gate,
+source and drain on their rail and are not in the schematics.
+
+.. list-table:: Area, from ``signoff run signoff/bioamp.toml --only drc,lvs,pex``
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Cell
+     - Area
+     - Outline
+   * - nap_ota1
+     - 37764 um²
+     - 197.7 × 191.0 um
+   * - nap_ota2
+     - 26514 um²
+     - 186.2 × 142.4 um
+
+Both pass drc, lvs and pex there. The amplifiers are extracted with capacitance only in
+signoff/bioamp.toml. With resistance as well, the extraction of A1 holds 10345 resistors, 9771 of them
+on VDD and VSS, and one run of the ota1 bench takes 75 s instead of 3 s.
+``signoff sim -D amplifier_parasitics=rc signoff/bioamp.toml ota1 ota2 --samples 0`` read every figure
+of both benches at all eleven corners within 0.06 % of the capacitance-only extraction, and the output
+common mode within 0.05 mV.
+
+.. list-table:: Amplifier figures on the schematic and on the extraction (capacitance)
+   :header-rows: 1
+   :widths: 22 19 19 20 20
+
+   * - Figure
+     - Schematic, tt_27
+     - Extraction, tt_27
+     - Schematic, worst corner
+     - Extraction, worst corner
+   * - ota1.gain_db
+     - 105.6 dB
+     - 105.6 dB
+     - 99.41 dB (ss_70)
+     - 99.41 dB (ss_70)
+   * - ota1.ugf_hz
+     - 1.57 MHz
+     - 1.40 MHz
+     - 1.37 MHz (ss_70)
+     - 1.21 MHz (ss_70)
+   * - ota1.pm_deg
+     - 74.6°
+     - 60.1°
+     - 70.3° (sf_70)
+     - 57.3° (sf_70)
+   * - ota1.vn_uvrms
+     - 4.22 uVrms
+     - 4.22 uVrms
+     - 4.75 uVrms (sf_70)
+     - 4.75 uVrms (sf_70)
+   * - ota1.cin_ff
+     - 552 fF
+     - 673 fF
+     - 560 fF (ss_70)
+     - 680 fF (ss_70)
+   * - ota1.branch_na, 90 samples
+     - 
+     - 
+     - 165.1 nA (ss_0)
+     - 166.9 nA (ss_0)
+   * - ota1.vocm_mv, 90 samples
+     - 
+     - 
+     - −20.6 mV (tt_27)
+     - −28.0 mV (tt_27)
+   * - ota2.gain_db
+     - 103.9 dB
+     - 103.9 dB
+     - 100.4 dB (ss_70)
+     - 100.4 dB (ss_70)
+   * - ota2.pm_deg
+     - 80.7°
+     - 68.2°
+     - 80.5° (ff_70)
+     - 67.8° (fs_70)
+   * - ota2.loop_pm_deg
+     - 81.8°
+     - 70.7°
+     - 81.6° (ff_70)
+     - 70.3° (fs_70)
+   * - ota2.cin_ff
+     - 67.3 fF
+     - 88.6 fF
+     - 68.3 fF (ss_70)
+     - 89.6 fF (ss_70)
+   * - ota2.branch_na, 90 samples
+     - 
+     - 
+     - 39.1 nA (ss_0)
+     - 38.1 nA (ss_0)
+   * - ota2.vocm_mv, 90 samples
+     - 
+     - 
+     - −33.8 mV (tt_27)
+     - −29.2 mV (tt_27)
+
+The extraction figures come from ``signoff sim signoff/bioamp.toml ota1 ota2`` with the amplifiers'
+layouts and nap_bias's schematic, at all eleven corners and over the 30 samples at tt_27, sf_70 and ss_0
+of the a1 and a2 rows, and the schematic figures from the same benches with ``--schematic``. The a1_gain
+row (72 dB) is met at every corner on the extraction, 99.41 dB at worst, and the new a2_loop_pm row
+(45°) at 70.3° at worst.
+
+The extraction adds capacitance to A1's inputs: Cin1 is 673 fF at tt_27 against 552 fF on the schematic,
+of which about 70 fF on each input is the pair's own wiring (nap_pair alone reads 71.5 fF on G1 and
+67.2 fF on G2). The low-pass relation of nap_bioamp uses Cin1, and with 673 fF it puts f_lp about 5 %
+lower than with the schematic's value, C3/(C3 + C4 + Cin1) falling from 0.71 to 0.67. The two inputs differ by
+3.9 fF (72.5 fF of wiring on INP against 68.6 fF on INN), almost all from nap_pair, and that
+difference adds to the summing nodes' balance, which the block's extraction reads. The wiring on the
+folding nodes (112 fF on each of F1 and F2 in A1) lowers the second pole, so A1's margin in the ota1
+bench's load falls from 74.6° to 60.1° and A2's loop margin from 81.8° to 70.7°. The block's loop
+margins are read again when the block is extracted.
+
 Saturation margins
 ------------------
 
-bench/headroom.sp runs A1 and A2 with nap_bias as the ota benches do, with the same search for the
+bench/headroom.sp runs A1 and A2 with nap_bias as the ota benches do, with the same method for the
 operating point, and prints ``|Vds| − |Vdsat|`` of one device of each kind. The triode devices of the
 common-mode feedback are left out, because they are meant to be in triode. The table comes from
 ``signoff sim signoff/bioamp.toml headroom --samples 0`` at all eleven corners, in volts, with ss_0

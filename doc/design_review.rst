@@ -462,8 +462,9 @@ short runs of the project's own benches on copies. The findings are numbered as 
        a margin of −0.386 V as a result.
      - Every bench that starts from an operating point (the block's, ota1, ota2, headroom and the
        primitives') stops with an ngspice error when a node lies outside −0.5 V to VDD + 0.5 V, checked by
-       ``bench/op_range.py`` on the operating point that the bench writes. The ota and headroom benches
-       try a second method before they stop. A pfet clamp on each resistor node removes the solution from
+       ``bench/op_range.py`` on the operating point that the bench writes. The ota and headroom benches,
+       like the block's, start from gmin stepping with no transient fallback and try no second method. A
+       pfet clamp on each resistor node removes the solution from
        the circuit (finding 17).
      - ``tests/test_bench_tools.py`` holds the check to nodes 10 mV inside and past each end of the window
        and refuses garbled and missing input. Every bench family refuses a case with a node at 10 V and one
@@ -471,3 +472,34 @@ short runs of the project's own benches on copies. The findings are numbered as 
        ``test_block_noise.py``, ``test_block_transient.py``, ``test_loop_bench.py``,
        ``test_primitive_benches.py``, ``test_caps_bench.py``). ``signoff run`` of both configurations read
        every corner and sample with no node outside.
+   * - 22
+     - The drawn element, gate on its middle node, read 2.18 Tohm at fs, 70 C and 17300 Tohm at sf, 0 C, a
+       spread of about 8000 to 1 where the step_recovery row (Req under about 24 Tohm) and the high-pass
+       rows (over 0.2 and 1 Tohm) leave 25 to 1. The step bench read its 3000 ms length at six corners.
+     - Four elements were tried (doc/pseudores_study.rst). The one drawn biases the gates of two 0.42/1.2 um
+       units below their middle node through a follower and two 32-unit diodes, fed by three 0.42/8 um
+       sources and one 0.42/16 um sink from nap_prbias, which divides the shared 100 nA reference down to
+       10 pA a unit, so each unit carries a ratio of unit counts of the reference current. Both pairs of
+       the block use it. Own rows hold the element's resistance at zero bias and at 0.25 V over 30 samples
+       at ff_0, f_hp over 30 samples at ff_0 and the step recovery over 30 samples at ss_70.
+     - ``signoff run signoff/primitives.toml``: 1.78 to 4.09 Tohm over the eleven corners on the element's
+       extraction with the bias network's schematic, 0.52 Tohm at least with 0.25 V across; drc, lvs and pex
+       of the new layout pass. ``signoff run signoff/bioamp.toml`` on the schematics: step_recovery 53.7 to
+       132.0 ms at every corner, f_hp 3.72 to 11.71 Hz, noise 8.39 uVrms at worst. Still open in
+       ``signoff/pending``: step_recovery_mc (20 of 30 samples over 1000 ms at ss_70, through the summing
+       nodes' slow common mode), pseudores_offset_mc (3 of 30 samples under 0.2 Tohm at ff_0 with the bias cells laid out), power_up and
+       power_up_mc, and the nef stretch row at ff_0 and ff_70. ``tests/test_primitive_benches.py`` refuses
+       the pseudores bench's case with no bias (tests/cases/pseudores_no_bias.spice) with no figure.
+   * - 23
+     - The block converged only from gmin 1e-14 S, which held Req near 200 Tohm below 70 C: the noise bench
+       inferred 168 Tohm at tt, 27 C where the element read 675 Tohm, so the cold high-pass corners and the
+       cold step recovery were gmin's.
+     - The ac bench reads a copy of the pseudo-resistor pair with its own bias at 1 mHz, and its unit
+       capacitance and Cf at 1 kHz, and prints the Req inferred from f_hp beside it (``ac.req_err_pct``).
+       An own row (req_agree) holds the two within 10 % at every corner. Both configurations now set gmin
+       to 1e-18 S, which every bench reaches with the new element, and the block's rshunt is gone.
+     - ``signoff run signoff/bioamp.toml``: req_agree 1.95 to 4.86 % over the eleven corners.
+       ``tests/test_block_ac.py`` holds the inferred Req and the error to hand values on behavioural
+       blocks with a copy equal to the block's Req, with one of double the value, and refuses an open copy
+       with an error of 1e6 % (tests/cases/bioamp_ac_copy_equal.spice, bioamp_ac_copy_double.spice,
+       bioamp_ac_copy_open.spice).

@@ -90,60 +90,75 @@ Figures
    * - Figure
      - tt_27
      - Worst corner
-     - 30 samples at tt_27
+     - 30 samples (corner)
    * - ac.gain_db
-     - 45.41 dB
-     - 45.35 dB (ff_70)
-     - 45.40 to 45.43 dB
+     - 45.58 dB
+     - 45.44 dB (ff_70)
+     - not run
    * - ac.f_hp_hz
-     - 0.119 Hz
-     - 8.48 Hz (fs_70)
-     - 0.113 to 0.135 Hz
+     - 5.19 Hz
+     - 11.71 Hz (ff_0)
+     - 2.98 to 28.44 Hz (ff_0)
    * - ac.f_lp_hz
-     - 6538 Hz
-     - 5819 Hz (ff_70)
-     - 6183 to 6860 Hz
+     - 6407 Hz
+     - 5777 Hz (ff_70)
+     - 5589 to 6131 Hz (ff_70)
    * - ac.idd_ua
-     - 3.30 uA
-     - 3.30 uA (ff_70)
-     - 3.14 to 3.48 uA
+     - 3.405 uA
+     - 3.408 uA (ff_70)
+     - 3.245 to 3.566 uA (ff_70)
    * - ac.phase_deg
-     - −8.9°
-     - −9.9° (sf_70)
-     - −9.4 to −8.5°
+     - −8.7°
+     - −9.8° (sf_70)
+     - not run
+   * - ac.req_err_pct
+     - 1.95 %
+     - 4.86 % (ss_70)
+     - not run
    * - noise.vn_uvrms
-     - 6.05 uVrms
-     - 7.84 uVrms (fs_70)
+     - 6.74 uVrms
+     - 8.39 uVrms (ff_70)
      - not run
    * - noise.vn_req_uvrms
-     - 0.44 uVrms
-     - 4.00 uVrms (fs_70)
+     - 2.92 uVrms
+     - 4.46 uVrms (ff_70)
      - not run
    * - noise.nef
-     - 4.24
-     - 4.80 (fs_70)
+     - 4.80
+     - 5.62 (ff_0)
      - not run
    * - noise.nef_3db_band
-     - 5.91
-     - 6.09 (ff_0)
+     - 5.85
+     - 5.99 (ff_0)
      - not run
    * - cmrr.cmrr_db
      - 120 dB (capped)
-     - 111.3 dB (ss_70)
-     - 72.8 to 120 dB
+     - 82.8 dB (sf_70)
+     - 68.6 to 92.0 dB (tt_27)
    * - psrr.psrr_db
      - not run
      - not run
-     - 82.1 to 109.0 dB
+     - 76.7 to 103.0 dB (tt_27)
 
-The corner figures come from ``signoff run signoff/bioamp.toml`` on the schematics at all eleven
-corners, the ac sample figures from ``signoff sim signoff/bioamp.toml ac --corner tt_27 --samples 30``,
-and the cmrr and psrr sample figures from the cmrr_mc and psrr_mc rows of the same run. Every corner
-and every sample was read. The gain, f_hp, f_lp, supply, polarity, noise, cmrr, cmrr_mc, f_lp_mc and
-supply_mc rows are met on the schematic, and f_hp_stretch (20 Hz) and psrr_mc (50 dB) as well. They
-stay in signoff/pending, because a row is signed off only on the extracted layout. The nef stretch row
-is met at every corner, from 4.10 at ss_70 to 4.80 at fs_70. With the earlier definition over two
-bands it read 4.99 to 6.25 on the same schematic.
+The figures come from ``signoff run signoff/bioamp.toml`` on the schematics at all eleven corners, with
+the pseudo-resistor of doc/pseudores_study.rst (attempt 4) and its bias cell nap_prbias, and the sample
+figures from the rows f_hp_mc (ff_0), f_lp_mc and supply_mc (ff_70), cmrr_mc and psrr_mc (tt_27) of the
+same run. Every corner and every sample was read. The gain, f_hp, f_hp_mc, f_lp, supply, polarity,
+noise, cmrr, cmrr_mc, loop_pm, step_recovery, req_agree, f_lp_mc and supply_mc rows are met on the
+schematic, and f_hp_stretch (20 Hz) and psrr_mc (50 dB) as well. They stay in signoff/pending, because
+a row is signed off only on the extracted layout. The nef stretch row reads 4.45 (ss_70) to 5.62 and is
+missed at ff_0 and ff_70, where the pseudo-resistor is lowest and its noise term is largest. The CMRR at
+the corners fell from 111.3 to 82.8 dB at worst with this element, and over the samples from 72.8 to
+68.6 dB, both still over the 60 dB row; no run traced the cause.
+
+Once nap_bias and nap_prbias were laid out, ``signoff run signoff/bioamp.toml`` read the ac bench's
+rows with the block's bias cells extracted, because the bench's own copy of the pseudo-resistor bias
+brings their extractions into its netlist ahead of the block's schematic copies, and ngspice keeps the
+first definition (signoff/pending, plan:bioamp:ac_bias_copy). The other benches read the block on its
+schematics. In that run the gain is 45.35 to 45.58 dB, f_hp 3.75 to 11.72 Hz, f_lp at least 5781 Hz
+(tt_70) and req_agree 5.10 % at worst (ff_70). Over 30 samples at ff_0 f_hp reads 3.20 to 53.0 Hz,
+against 2.98 to 28.44 Hz with the schematics, and over 30 samples at ff_70 f_lp reads 5603 Hz and the
+supply 3.566 uA at worst.
 
 Mismatch at the low-pass corner's worst corner
 ----------------------------------------------
@@ -176,24 +191,27 @@ Every sample of the second draw meets the f_lp and supply rows. The rows over 30
 Operating point and gmin
 ------------------------
 
-signoff/bioamp.toml sets gmin to 1e-14 S, with pivrel 0.1, itl1 500 and rshunt 1e18 ohm. At 1e-15 S
-and below no operating point of the block was found at every corner, because the summing nodes are
-held only by the pseudo-resistors, whose current at the cold corners lies under ngspice's round-off,
-and sf, 0 C needs the larger pivot ratio and iteration count at 1e-14 S. With the bias network drawn
-from the shared reference, sf, 0 C also needs rshunt, 1e-18 S from every node to ground. That is under
-a thousandth of the element's conductance at this gmin, and the corner reads 0.0912 Hz, the f_hp that
-the earlier bias network gave there without it.
+signoff/bioamp.toml sets gmin to 1e-18 S, with pivrel 0.1 and itl1 500, and no rshunt. With the
+biased pseudo-resistors of doc/pseudores_study.rst the summing nodes are held at 1.8 to 4.2 Tohm at
+every corner, and every bench of the block finds its operating point at that gmin at all eleven
+corners and in every sample (``signoff run signoff/bioamp.toml``). The larger pivot ratio and iteration
+count were needed at sf, 0 C with the first element and are kept. 1e-18 S is under a thousandth of the
+element's conductance, and the ac bench holds the Req that it infers from f_hp to a copy of the pair
+read in the same run within 2.0 to 4.9 % (row req_agree), so no figure reads gmin in place of the
+element. With the first element, the drawn pair with its gate on the middle node, the block converged
+only down to 1e-14 S, which held Req near 200 Tohm below 70 C and set the cold figures of that design.
 
-That gmin holds the element at about 200 Tohm. The noise bench infers 168 Tohm at tt, 27 C and
-250 Tohm at ss, 0 C, where the pseudores bench reads the drawn element at 675 Tohm at tt, 27 C with
-gmin at 1e-18 S. The cold high-pass corners, 0.08 to 0.12 Hz, are therefore gmin's, and the element
-alone would put the corner near 0.03 Hz at tt, 27 C. That errs towards a higher f_hp and a larger Req
-noise term, which the rows judge from above, and the hot corners, where Req is 2 to 40 Tohm, are the
-element's own. The same floor makes the step recovery and the power-up look faster than the element
-alone would, because it lowers Req.
+The ac bench's last part reads that copy: a second nap_pseudores pair at zero bias, with its own
+nap_bias and nap_prbias on a supply of its own so that it adds nothing to the supply figure, driven at
+1 mHz on one terminal of each element, gives the mean in-phase conductance of the two elements, and
+at 1 kHz their capacitance Cf and the capacitance of one MIM unit of the array. req_inferred_tohm is
+1/(2π·f_hp·(0.16·unit + Cf)), from C1·C4/C2 = 0.16 units, and req_err_pct compares it with the copy.
+A copy that passes no in-phase current on a side reads 0 Tohm and an error of 1e6 %.
+tests/cases/bioamp_ac_copy_equal.spice, bioamp_ac_copy_double.spice and bioamp_ac_copy_open.spice hold
+the reading to hand values on a behavioural block of known Req and capacitances.
 
-With source stepping in place of gmin stepping the ac bench read the same operating point of every
-device at tt, 27 C but f_hp 14.3 Hz instead of 0.119 Hz and f_lp 6813 Hz instead of 6537 Hz, and the
+With the first element and gmin at 1e-14 S, source stepping in place of gmin stepping read the same
+operating point of every device at tt, 27 C in the ac bench but f_hp 14.3 Hz instead of 0.119 Hz and f_lp 6813 Hz instead of 6537 Hz, and the
 cmrr bench found no operating point in 19 of 30 samples. A gmin of 1e-12 S with gmin stepping reads
 9.2 Hz there, so source stepping appears to leave a conductance of that order on the nodes for the AC
 analysis. The block benches therefore keep gmin stepping, with which every corner and sample
@@ -224,7 +242,7 @@ DC value, and reads the gain at 1 kHz (ac_gain_db). It keeps the operating-point
 and of the summing nodes XP, XN, YP and YN. It then ramps VDD and IBIAS linearly from zero in 1 ms, with
 VCM at VDD/2 and both inputs at VCM, from every node at zero, and runs for 3000 ms. Over the run's last
 20 ms a differential tone of 100 uV at 1 kHz is applied, and a pulse source puts a breakpoint every
-12.5 us so that the tone is sampled finely.
+25 us so that the tone is sampled at 40 points a cycle.
 
 .. list-table:: Power-up figures
    :header-rows: 1
@@ -261,111 +279,118 @@ bench's 858.3 ms, with the earlier bias network.
 
    * - Corner
      - step.settle_ms
-     - 30 s run (earlier bias network)
+     - step peak_mv
      - powerup.settle_ms
      - XP at 2.98 s (mV from its op)
      - YP at 2.98 s (mV from its op)
      - powerup.tone_err_db
    * - tt_27
+     - 121.6
+     - 2440
      - 3000
-     - 5442
-     - 3000
-     - 540
-     - 46
+     - 199
+     - 27
      - -0.05
    * - tt_0
+     - 106.4
+     - 2408
      - 3000
-     - 9458
-     - 3000
-     - 588
-     - 46
-     - -0.18
+     - 185
+     - 26
+     - 0.06
    * - tt_70
-     - 341.5
-     - 
+     - 124.4
+     - 2488
      - 3000
-     - 290
-     - 41
-     - 0.01
-   * - ss_0
-     - 3000
-     - 10507
-     - 3000
-     - 632
+     - 173
      - 27
-     - -22.51
+     - 0.07
+   * - ss_0
+     - 116.7
+     - 2142
+     - 3000
+     - 186
+     - 25
+     - 0.04
    * - ss_70
-     - 867.2
-     - 
+     - 132.0
+     - 2189
      - 3000
-     - 335
-     - 39
-     - -0.01
+     - 195
+     - 26
+     - 0.06
    * - ff_0
+     - 53.7
+     - 2525
      - 3000
-     - 7187
-     - 3000
-     - 636
-     - 64
-     - -0.06
+     - 111
+     - 15
+     - 0.08
    * - ff_70
-     - 125.2
-     - 
+     - 57.5
+     - 2630
      - 3000
-     - 205
-     - 33
-     - 0.01
-   * - sf_0
-     - 3000
-     - 8737
-     - 3000
-     - 543
-     - 40
-     - -0.35
-   * - sf_70
-     - 1102
-     - 
-     - 3000
-     - 379
-     - 49
-     - 0.00
-   * - fs_0
-     - 3000
-     - 7652
-     - 3000
-     - 608
-     - 50
-     - -0.07
-   * - fs_70
-     - 61.5
-     - 
-     - 3000
-     - 150
+     - 107
      - 17
-     - -0.00
+     - 0.11
+   * - sf_0
+     - 105.6
+     - 2386
+     - 3000
+     - 179
+     - 27
+     - 0.05
+   * - sf_70
+     - 118.9
+     - 2475
+     - 3000
+     - 188
+     - 28
+     - 0.07
+   * - fs_0
+     - 112.4
+     - 2422
+     - 3000
+     - 177
+     - 25
+     - 0.06
+   * - fs_70
+     - 123.0
+     - 2499
+     - 3000
+     - 146
+     - 27
+     - 0.08
 
-The figures come from ``signoff run signoff/bioamp.toml`` on the schematic at all eleven corners, about
-4 s a corner for the power-up bench. The 30 s column came from the step deck with a 30 s length, run
-outside the bench on the bias network before the shared reference. The step saturates the outputs
-(peak_mv 2.2 to 3.1 V), and they leave saturation within about 1 ms while the pseudo-resistors carry
-over 1 V. The rest of the recovery follows Req·(C1·C4/C2 + Cf) as Req rises. Below 70 C gmin holds Req
-near 200 Tohm, which gives a time constant of about 2 s, and the element alone (675 Tohm at tt_27) would
-recover more slowly still. The step_recovery row is therefore missed at the six corners at 0 and 27 C
-and at sf_70, and stays in signoff/pending.
+The figures come from ``signoff run signoff/bioamp.toml`` on the schematic at all eleven corners, with
+the pseudo-resistor of doc/pseudores_study.rst (attempt 4). That run used the power-up bench with its
+tone sampled by breakpoints 1 and 11.5 us apart, about 90 s a corner on a loaded machine; the bench now
+spaces them evenly every 25 us, which at tt_27 read the tone 0.0005 dB apart in 24 s instead of 66 s.
+The step saturates the outputs (peak_mv 2.1 to 2.6 V), and they leave saturation within about 1 ms
+while the pseudo-resistors carry over 1 V, 106 pA or more. The rest of the recovery follows
+Req·(C1·C4/C2 + Cf), 15 to 36 ms with Req at 1.8 to 4.2 Tohm. The step_recovery row is met at every
+corner, 53.7 ms (ff_0) to 132.0 ms (ss_70). With the first element the row was missed at seven corners
+(doc/pseudores_study.rst, Attempt 1).
+
+Over 30 mismatch samples at ss_70 (row step_recovery_mc) 20 samples read over 1000 ms, sample 2 the
+bench's 3000 ms. At the step the summing nodes' common mode jumps by about 43 mV and decays only
+through the pseudo-resistors, with Req·(C3 + C4 + Cin1); mismatched elements turn it into 28 to 35 mV
+between the outputs (doc/pseudores_study.rst, Step recovery over mismatch). The row stays in
+signoff/pending with that figure.
 
 The power_up row is missed at every corner. OUTP − OUTN never leaves its window, because the schematic
 is symmetric and the ramp moves XP and XN only in common mode, which the outputs do not carry. The
 summing nodes' common mode settles through the pseudo-resistors with the time constant
-Req·(C3 + C4 + Cin1), about 2.2 pF times Req, which is 5 s at fs_70 (2.3 Tohm) and hundreds of seconds
-below 70 C. 3 s after the start XP and XN still sit 150 to 636 mV above their operating point, and YP
-and YN 17 to 64 mV. At ss_0 the block is not working yet: the tone reads 22.5 dB under the ac gain. At
-the other corners the tone's gain lies within 0.36 dB of it. The earlier definition, which waited only
-for each output to come within 10 mV of VCM, read 0.71 to 0.98 ms on the same schematic.
+Req·(C3 + C4 + Cin1), about 2.25 pF times Req, 4 to 10 s. 3 s after the start XP and XN still sit 107
+to 199 mV above their operating point, and YP and YN 15 to 28 mV. The tone's gain lies within 0.11 dB
+of the ac gain at every corner, so the block amplifies; the row's definition waits for the summing
+nodes as well.
 
-Over 30 mismatch samples at tt_27 (row power_up_mc) every sample reads 3000 ms. XP ends 521 to 549 mV
-above its operating point, and OUTP − OUTN, which now starts from each sample's own offset, ends up to
-63 mV from it. With the earlier definition, five of six samples read 3000 ms because one output ended
-21 to 55 mV from VCM, mostly A1's output common-mode offset, which is no failure to start.
+Over 30 mismatch samples at tt_27 (row power_up_mc) every sample reads 3000 ms. XP and XN end 130 to
+301 mV above their operating point, and in 29 samples OUTP − OUTN, which starts from each sample's own
+offset, ends outside its 10 mV window, up to 170 mV from it, carried by the same slow common mode
+through mismatched elements. The tone reads within 0.054 dB of the ac gain. A path that holds the
+summing nodes' common mode without loading their difference would answer both rows; it is not drawn.
 
 Feedback loops
 --------------
@@ -424,20 +449,23 @@ than a Q of about 30, even on a sound block.
      - tt_27
      - Worst corner
    * - loop.pm_deg
-     - 76.4°
+     - 76.3°
      - 75.0° (sf_0)
    * - loop.signal_pm_deg
-     - 91.7°
-     - 91.1° (ss_70)
+     - 90.6°
+     - 90.6° (tt_27)
    * - loop.a2_pm_deg
      - 81.8°
      - 81.0° (ff_70)
    * - loop.a1_cm_pm_deg
-     - 82.0°
-     - 79.8° (ss_0)
+     - 82.3°
+     - 80.1° (ss_0)
    * - loop.a2_cm_pm_deg
-     - 76.4°
+     - 76.3°
      - 75.0° (sf_0)
+
+The table comes from ``signoff run signoff/bioamp.toml`` with the pseudo-resistor of attempt 4, at all
+eleven corners. The text below, with the crossing frequencies, was read with the first element.
 
 The loop figures come from ``signoff sim signoff/bioamp.toml loop`` at all eleven corners, about 3 s a
 corner, and no mismatch samples were run. The signal loop crosses unity at the block's corners, rising

@@ -188,12 +188,26 @@ against a limit of 1 %. The NMOS form is held to that limit by a row of the proj
 nap_pseudores
 -------------
 
-The cell holds two pseudo-resistors (P and N). Each is two diode-connected pfet_g5v0d10v5 of
-0.42/1.2 um in series, gates and drains on the middle node. Each device sits in its own n-well with a
-tap strip beside its source, both on its outer terminal. The gate leaves the well and is contacted
-over the substrate, where it also meets the drain. This keeps the middle node's wiring off the
-wells, which are the outer terminals, so the wiring loads the middle node to ground instead of adding
-to the capacitance across the element.
+The cell holds two pseudo-resistors (P and N) with their level shifts. Each element is two
+pfet_g5v0d10v5 units of 0.42/1.2 um in series through a middle node M, with their gates on a node G
+below M. G is set by a follower of one unit on M and two diodes of 32 units each from the follower's
+source S down to G. Three pfet sources of 0.42/8 um on RP feed S with 30 pA, and one nfet sink of
+0.42/16 um on RN takes 10 pA from G, so the follower carries 20 pA and each diode unit 10/32 pA. In
+weak inversion each element unit then carries (10/32 pA)² / 20 pA, about 4.9 fA, at zero bias, so the
+pair reads about 2·UT/4.9 fA, and the ratio of unit counts holds that value over process. Every pfet
+of this loop is the same unit. Each element unit sits in its own n-well with a tap on its outer
+terminal, so a large voltage across the element forward-biases a junction and the element recovers
+from a step quickly. The design and the three elements tried before it are in
+doc/pseudores_study.rst.
+
+Each element is one column: the sink (nfet 0.42/16 um on RN) under the second diode, the second diode
+in its own well on D, the two element units in minimal wells, the first diode and the follower in the
+well on S, and the three sources, one finger each in rows that share their gate bars and taps, in a
+well on VDD that both elements share. The gates of the element units leave their wells downward and
+the drains upward, so G and M are joined over the substrate, where their wiring loads them to ground
+instead of adding to the capacitance across the element. The N element is the P element mirrored, and
+a substrate ring surrounds both. The cell covers 999.85 um² (``signoff run signoff/primitives.toml``),
+and passes drc, lvs and pex there.
 
 .. list-table:: Ports of nap_pseudores
    :header-rows: 1
@@ -205,32 +219,51 @@ to the capacitance across the element.
      - outer terminals of the P element (BP faces the summing node)
    * - AN, BN
      - outer terminals of the N element (BN faces the summing node)
+   * - RP, RN
+     - gates of the bias sources and sinks, from nap_prbias
+   * - VDD
+     - supply of the bias sources
    * - VSS
-     - substrate ring
+     - substrate ring and the sinks' sources
 
-The pseudores bench holds every terminal at VDD/2 and reads each element by AC at 1 mHz (resistance
-from the in-phase current) and at 1 kHz (capacitance across). The element carries the output signal,
-because its other end is a virtual ground, so the bench reads the resistance again with 0.25 V and
-0.5 V across each element, both signs (A above B for a positive value). It prints every reading with
-the lowest at each voltage (``pseudores.r_250mv_tohm``, ``pseudores.r_500mv_tohm``), and each
-element's currents at plus and minus 0.1 V and 1 V. Every worst-of figure starts at a value that
-fails its row and is set only when every reading it picks from was made, and the bench names the
-element it can't read. An operating point that does not converge stops the run with an ngspice error
-and no figure.
+nap_prbias divides the NMOS reference's 100 nA down to 10 pA a unit. The reference, through a
+cascode (nfet 8/16 um under 4/4 um), feeds a diode of 25 pfet units (0.42/8 um), and each stage copies
+one unit into the next diode: 4 nA into 20 nfet units (0.42/16 um), 200 pA into 20 pfet units
+(0.42/8 um), which set RP, and 40 pA from four of those into 4 nfet units (0.42/16 um), which set RN.
+The mirror units are longer than the element's, because their outputs sit at other drain voltages than
+their diodes. Its netlist and nap_pseudores's are typed out by netlist/pseudores.tcl. It has no layout
+yet.
+
+The pseudores bench biases the elements with the front end's bias network, nap_bias and nap_prbias,
+from 100 nA into IBIAS. It feeds the first copy's VDD through a sense source and stops with an ngspice
+error and no figure when the elements draw under 1 pA of bias current, or prints it
+(``pseudores.bias_pa``). It holds every terminal at VDD/2 and reads each element by AC at 1 mHz
+(resistance from the in-phase current) and at 1 kHz (capacitance across). The element carries the
+output signal, because its other end is a virtual ground, so the bench reads the resistance again with
+0.25 V and 0.5 V across each element, both signs (A above B for a positive value), with both elements
+of a copy driven at once. It prints every reading with the lowest at each voltage
+(``pseudores.r_250mv_tohm``, ``pseudores.r_500mv_tohm``), and each element's currents at plus and minus
+0.1 V and 1 V from four operating points. Every worst-of figure starts at a value that fails its row
+and is set only when every reading it picks from was made, and the bench names the element it can't
+read.
 
 The extraction holds no n-well-to-substrate diode. The bench therefore places the PDK's ps2nw diode
-at one drawn well on the B side (3.44 × 1.16 um, 3.9904 um² and 9.2 um) and prints its leakage
+at one drawn well on the B side (2.88 × 1.08 um, 3.1104 um² and 7.92 um) and prints its leakage
 (``pseudores.well_leak_fa``). It then steps B below A until each element carries that leakage and
 prints the voltage across it (``pseudores.well_offset_mv``, the larger of the pair). The element's
 current is the integral of its 1 mHz conductance, because ngspice leaves tens of aA of round-off in
 the DC current of the PDK's device.
 
-The table gives the figures of ``signoff sim signoff/primitives.toml pseudores --corner NAME`` at
-gmin 1e-18 S, with P and N equal to three figures except where two values are given.
+The table gives the figures of ``signoff sim signoff/primitives.toml pseudores --samples 0`` at gmin
+1e-18 S, at which every corner converges, with the element extracted and the bias network on its
+schematic, before nap_bias and nap_prbias were laid out. r is the lower of the pair and cf the larger.
+With both bias cells laid out, ``signoff run signoff/primitives.toml`` reads every row on the
+extraction and meets it at every corner: r 1.782 to 4.092 Tohm, r_250mv 0.520 Tohm at least, cf
+0.139 fF at most and i_1v_min 108.5 pA at least.
 
-.. list-table:: Pseudores bench figures at gmin 1e-18 S
+.. list-table:: Pseudores bench figures, element extracted
    :header-rows: 1
-   :widths: 10 14 12 12 14 12 12 14
+   :widths: 9 11 11 11 10 11 11 12 10
 
    * - Corner
      - r_tohm (Tohm)
@@ -240,126 +273,128 @@ gmin 1e-18 S, with P and N equal to three figures except where two values are gi
      - i_1v_min (pA)
      - well_leak (fA)
      - well_offset (mV)
+     - bias (pA)
    * - tt_27
-     - 674.9 / 675.5
-     - 124.1
-     - 6.51
-     - 0.337 / 0.342
-     - 6.123
-     - 0.0382
-     - 24.62
+     - 3.493
+     - 1.11
+     - 0.126
+     - 0.11
+     - 115.5
+     - 0.032
+     - 0.112
+     - 79.2
    * - tt_0
-     - 15385
-     - 2519
-     - 108.3
-     - 0.350 / 0.351
-     - 0.6085
-     - 0.00030
-     - 3.385 / 3.323
+     - 3.167
+     - 0.871
+     - 0.09
+     - 0.13
+     - 109.4
+     - 0.00025
+     - 0.000789
+     - 77.6
    * - tt_70
-     - 12.03
-     - 2.452
-     - 0.1736
-     - 0.322 / 0.323
-     - 119.0
-     - 19.88
-     - 173.4
+     - 3.805
+     - 1
+     - 0.0775
+     - 0.11
+     - 212
+     - 17
+     - 61.3
+     - 81.4
    * - ss_0
-     - no operating point
-     -
-     -
-     -
-     -
-     -
-     -
+     - 3.428
+     - 0.883
+     - 0.0882
+     - 0.13
+     - 110.3
+     - 0.00025
+     - 0.000855
+     - 72.2
    * - ss_70
-     - 29.25
-     - 4.689
-     - 0.3098
-     - 0.348 / 0.349
-     - 70.43
-     - 19.88
-     - 247.3
+     - 4.085
+     - 1.01
+     - 0.0762
+     - 0.14
+     - 217.2
+     - 17
+     - 65
+     - 77.2
    * - ff_0
-     - 4249 / 4218
-     - 880.8
-     - 48.71
-     - 0.333 / 0.331
-     - 1.188
-     - 0.00030
-     - 1.151 / 1.150
+     - 1.783
+     - 0.52
+     - 0.056
+     - 0.11
+     - 156
+     - 0.00025
+     - 0.000445
+     - 91.9
    * - ff_70
-     - 4.546
-     - 1.246
-     - 0.0971
-     - 0.324
-     - 201.0
-     - 19.88
-     - 86.08
+     - 2.013
+     - 0.628
+     - 0.0536
+     - 0.077
+     - 286.2
+     - 17
+     - 32.9
+     - 96.9
    * - sf_0
-     - no operating point
-     -
-     -
-     -
-     -
-     -
-     -
+     - 3.077
+     - 0.846
+     - 0.0874
+     - 0.14
+     - 110.6
+     - 0.00025
+     - 0.000768
+     - 75.1
    * - sf_70
-     - 45.12
-     - 7.381
-     - 0.4883
-     - 0.359
-     - 43.79
-     - 19.88
-     - 291.2
+     - 3.745
+     - 0.989
+     - 0.0766
+     - 0.14
+     - 213.2
+     - 17
+     - 60.4
+     - 79.3
    * - fs_0
-     - 1602 / 1609
-     - 357.6
-     - 23.52
-     - 0.318
-     - 2.234
-     - 0.00030
-     - 0.463 / 0.462
+     - 3.239
+     - 0.891
+     - 0.0921
+     - 0.12
+     - 108.5
+     - 0.00025
+     - 0.000808
+     - 80.2
    * - fs_70
-     - 2.179
-     - 0.7007
-     - 0.0593
-     - 0.297 / 0.316
-     - 322.4
-     - 19.88
-     - 41.52
+     - 3.808
+     - 1
+     - 0.0776
+     - 0.12
+     - 212.5
+     - 17
+     - 61.4
+     - 83.6
 
-At ss, 0 C and sf, 0 C ngspice finds no operating point at gmin 1e-18 or 1e-17 S, so
-signoff/primitives.toml sets 1e-16 S, the lowest value at which every corner converges. At 1e-16 S
-those two corners read 14889 and 17323 Tohm, 4941 and 7555 Tohm at 0.25 V, 0.37 and 0.39 fF, and
-0.31 and 0.17 pA at 1 V. The drawn element, the only one run, meets the project's row
-pseudores_offset with 0.70 Tohm at fs, 70 C, its lowest corner, so it was kept. There the high-pass
-corner is 8.8 Hz at zero bias, 27 Hz at 0.25 V and 323 Hz at 0.5 V. Note that at 70 C the well
-leakage (19.9 fA) alone sets 42 to 291 mV across the element, and the row at 0.25 V does not include
-that offset. The settling after a step follows Req (C1 C4 / C2 + Cf), from 0.018 s at fs, 70 C to
-128 s at tt, 0 C.
-
-The element was chosen over the gate-to-outer-terminal element of the plan's Req table, which has
-less capacitance but is two diodes that meet at their anodes. That element passes no more than a few
-aA at any voltage, so after a large input step the front end would stay saturated for hours. The
-project's row pseudores_recovery therefore holds the smallest current at 1 V across either element
-to at least 0.1 pA, which removes the 80 fC of a 50 mV input step in under a second. That ends only
-the saturated phase. The output then settles with the time constant Req (C1 C4 / C2 + Cf), which the
-block's step row judges. The drawn element gave 0.61 pA at tt, 0 C at gmin 1e-18 S, and 0.17 pA at
-sf, 0 C at 1e-16 S.
+On the element's schematic (``signoff sim signoff/primitives.toml pseudores --schematic --samples 0``)
+the bench reads 3.615 Tohm and 0.33 fF at tt_27. The extraction reads 3.4 % less resistance and a third
+of the capacitance, because there the wiring of M and G loads them to the substrate (with attempt 3's
+element a run of the bench on the extraction with the wiring capacitors removed read 0.327 fF). At
+70 C the well leakage alone sets 33 to 65 mV across the element, and the row at 0.25 V does not include
+that offset. Over 30 mismatch samples at ff_0 (rows pseudores_mc and pseudores_offset_mc of ``signoff run
+signoff/primitives.toml``, everything extracted) the resistance reads 0.613 to 3.62 Tohm and with
+0.25 V across 0.178 to 0.687 Tohm, under 0.2 Tohm in 3 samples. That row stays in signoff/pending with
+its figure.
 
 Operating-point check
 ---------------------
 
 The pair, mirror, mirror_n, caps and pseudores benches stop with an ngspice error when their first
 operating point has a node outside −0.5 V to VDD + 0.5 V. Each writes the operating point to a raw file,
-and bench/op_range.py counts the nodes outside that window. The caps and pseudores benches bias their
-terminals at VDD/2 and have no supply node. The caps bench gains a VDD source for the check. The
-pseudores bench takes the supply as a parameter instead, because an extra source there moved its
-figures through round-off (cf_p_ff from 0.43833 to 0.43332 fF). A pair with no devices, only 1 Gohm
-from S to B, now stops at this check, because the 1.2 uA tail holds S at 1203.3 V. Each bench refuses
-a case with a node held at 10 V and one at −1 V (tests/cases/*_op_outside.spice), and the checked
-benches print the same figures as before at tt_27 (``signoff sim ... --schematic --corner tt_27``).
+and bench/op_range.py counts the nodes outside that window. The caps bench biases its terminals at
+VDD/2 and has no supply node, so it gains a VDD source for the check. A pair with no devices, only
+1 Gohm from S to B, now stops at this check, because the 1.2 uA tail holds S at 1203.3 V. Each bench
+refuses a case with a node held at 10 V and one at −1 V (tests/cases/\*_op_outside.spice), and the
+checked benches printed the same figures as before at tt_27 (``signoff sim ... --schematic --corner
+tt_27``), before the pseudores bench took its new element.
 
 Layout checks
 -------------

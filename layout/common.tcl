@@ -209,3 +209,68 @@ proc nap::write_gds {cell generator params path} {
     select top cell
     gds write $path
 }
+
+# Paint a square of the given side centred on (x, y), in internal units
+proc nap::square {layer x y side} {
+    set half [expr {$side / 2}]
+    nap::paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x - $half + $side}] [expr {$y - $half + $side}]
+}
+
+# Draw a straight tap strip with contacts to local interconnect, in internal units
+#   kind p: p+ tap in the substrate, kind n: n+ tap in an n-well
+#   mv 1 uses the thick-oxide tap types
+#   The contacts are 0.12 um in from the ends, and one contact is centred on a
+#   strip too short for two.
+proc nap::tap_strip {kind x1 y1 x2 y2 {mv 0}} {
+    set pre [expr {$mv ? "mv" : ""}]
+    set cw [nap::i 0.17]
+    set inset [nap::i 0.12]
+    nap::paint ${pre}${kind}sd $x1 $y1 $x2 $y2
+
+    # Place the contacts along the longer side
+    set horizontal [expr {$x2 - $x1 >= $y2 - $y1}]
+    if {$horizontal} {
+        lassign [list $x1 $x2 $y1 $y2] a1 a2 b1 b2
+    } else {
+        lassign [list $y1 $y2 $x1 $x2] a1 a2 b1 b2
+    }
+    set b1 [expr {($b1 + $b2 - $cw) / 2}]
+    set b2 [expr {$b1 + $cw}]
+    if {$a2 - $a1 - 2 * $inset < 2 * $cw + [nap::i 0.17]} {
+        set a1 [expr {($a1 + $a2 - $cw) / 2}]
+        set a2 [expr {$a1 + $cw}]
+    } else {
+        set a1 [expr {$a1 + $inset}]
+        set a2 [expr {$a2 - $inset}]
+    }
+    if {$horizontal} {
+        nap::paint ${pre}${kind}sc $a1 $b1 $a2 $b2
+    } else {
+        nap::paint ${pre}${kind}sc $b1 $a1 $b2 $a2
+    }
+    nap::paint locali $x1 $y1 $x2 $y2
+}
+
+# Contact a source or drain strip of a unit placed at y, sign -1 where it is flipped
+#   The metal stops short of the gate contact. A narrow unit has room for one
+#   contact only, so it is centred and the metal ends just past it.
+proc nap::strip_contact {cx y sign diff_bottom diff_top} {
+    if {$diff_top - $diff_bottom >= [nap::i 0.77]} {
+        set c1 [expr {$diff_bottom + 40}]
+        set c2 [expr {$diff_top - 80}]
+        set top [expr {$diff_top - 40}]
+    } else {
+        set c1 [expr {($diff_bottom + $diff_top) / 2 - 17}]
+        set c2 [expr {$c1 + 34}]
+        set top [expr {$c2 + 6}]
+    }
+    nap::paint metal1 [expr {$cx - 29}] [expr {$y + $sign * $diff_bottom}] [expr {$cx + 29}] [expr {$y + $sign * $top}]
+    nap::paint mcon [expr {$cx - 17}] [expr {$y + $sign * $c1}] [expr {$cx + 17}] [expr {$y + $sign * $c2}]
+    return [expr {$y + $sign * $top}]
+}
+
+# Contact a gate at x between heights ga and gb, with a metal pad round it
+proc nap::gate_contact {x ga gb {half 100}} {
+    nap::paint mcon [expr {$x - $half}] $ga [expr {$x + $half}] $gb
+    nap::paint metal1 [expr {$x - $half - 30}] [expr {min($ga, $gb) - 30}] [expr {$x + $half + 30}] [expr {max($ga, $gb) + 30}]
+}

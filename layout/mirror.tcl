@@ -91,13 +91,11 @@ proc nap::mirror {cell params} {
             set source_x [expr {$x + ($row ? $strip : -$strip)}]
             set drain_x [expr {$x + ($row ? -$strip : $strip)}]
             foreach sx [list $source_x $drain_x] {
-                nap::paint metal1 [expr {$sx - 29}] [expr {$y + $sign * $diff_bottom}] [expr {$sx + 29}] [expr {$y + $sign * ($diff_top - 40)}]
-                nap::paint mcon [expr {$sx - 17}] [expr {$y + $sign * ($diff_bottom + 40)}] [expr {$sx + 17}] [expr {$y + $sign * ($diff_top - 80)}]
+                nap::strip_contact $sx $y $sign $diff_bottom $diff_top
             }
             set ga [expr {$y + $sign * $gate_y1}]
             set gb [expr {$y + $sign * $gate_y2}]
-            nap::paint mcon [expr {$x - 100}] $ga [expr {$x + 100}] $gb
-            nap::paint metal1 [expr {$x - 130}] [expr {min($ga, $gb) - 30}] [expr {$x + 130}] [expr {max($ga, $gb) + 30}]
+            nap::gate_contact $x $ga $gb
 
             if {$kind eq "D"} {
                 # Dummy: strips and gate joined at the gate end, out to the body ring

@@ -122,14 +122,8 @@ proc nap::pair {cell params} {
             set device [expr {$kind eq "A" ? 1 : 2}]
 
             # Metal 1 on every strip, with contacts to the local interconnect
-            # Strips stop short of the gate contact, to clear its metal
             foreach strip $strip_x {
-                set cx [expr {$x + $strip}]
-                set a [expr {$y + $sign * $diff_bottom}]
-                set b [expr {$y + $sign * ($diff_top - 40)}]
-                nap::paint metal1 [expr {$cx - 29}] $a [expr {$cx + 29}] $b
-                nap::paint mcon [expr {$cx - 17}] [expr {$y + $sign * ($diff_bottom + 40)}] \
-                    [expr {$cx + 17}] [expr {$y + $sign * ($diff_top - 80)}]
+                nap::strip_contact [expr {$x + $strip}] $y $sign $diff_bottom $diff_top
             }
 
             # Gate fingers joined on local interconnect, contacted in the middle
@@ -138,8 +132,7 @@ proc nap::pair {cell params} {
             set ga [expr {$y + $sign * $gate_y1}]
             set gb [expr {$y + $sign * $gate_y2}]
             nap::paint locali $gx1 $ga $gx2 $gb
-            nap::paint mcon [expr {$x - 100}] $ga [expr {$x + 100}] $gb
-            nap::paint metal1 [expr {$x - 130}] [expr {min($ga, $gb) - 30}] [expr {$x + 130}] [expr {max($ga, $gb) + 30}]
+            nap::gate_contact $x $ga $gb
 
             if {$kind eq "D"} {
                 # Dummy: strips and gate joined by a bar at the gate end, to the body ring

@@ -18,7 +18,10 @@ XA2 YN YP V2P V2N VCM PG BT BN2 CN CP NG VDD VSS nap_ota2
 * block's INN pin drives it, which makes OUTP - OUTN = +200 (INP - INN).
 XCAP XP XN YP YN INN INP OUTP OUTN V2P V2N VSS nap_caparray
 
+* Bias of the pseudo-resistors, 10 pA a unit from the NMOS reference
+XPRB NG IBIAS RP RN VDD VSS nap_prbias
+
 * Pseudo-resistors from each A1 output to its summing node, and across C2
-XREQ OUTP XP OUTN XN VSS nap_pseudores
-XRC2 V2P YP V2N YN VSS nap_pseudores
+XREQ OUTP XP OUTN XN RP RN VDD VSS nap_pseudores
+XRC2 V2P YP V2N YN RP RN VDD VSS nap_pseudores
 .ends nap_bioamp

@@ -61,8 +61,9 @@ def test_range_refuses_input(case, message, tmp_path):
 
 # Two devices in parallel on OUTP's pieces, one on OUTN's, and an NMOS on OUTN
 # whose gate is not CN
-def test_branch_on_split_nets(tmp_path):
-    result = run_tool(OTA_BRANCH, CASES / "branch_op.raw", CASES / "branch_pieces.spice",
+@pytest.mark.parametrize("netlist", ["branch_pieces.spice", "branch_labels.spice"])
+def test_branch_on_split_nets(netlist, tmp_path):
+    result = run_tool(OTA_BRANCH, CASES / "branch_op.raw", CASES / netlist,
                       "nap_ota1", "xdut", tmp_path / "out.raw")
     assert result.returncode == 0
     values = raw_values(tmp_path / "out.raw")

@@ -10,10 +10,18 @@ from scipy.optimize import brentq
 from conftest import CASES, assignments, run_bench
 
 FIGURES = ["gain_db", "f_hp_hz", "f_lp_hz", "idd_ua", "phase_deg"]
+COPY_FIGURES = ["req_inferred_tohm", "req_element_tohm", "req_err_pct", "cf_ff", "unit_ff"]
 NODES = ["OUTP", "OUTN", "XP", "XN", "YP", "YN", "V2P", "V2N"]
 BENCH_LOAD = 1e-12
 IBIAS_UA = 0.1
 A2_DC_PATH = 1e16
+
+# Stand-ins in bioamp_model.spice: the copy's pair, read as the mean of its
+# conductances and of its capacitances, and the MIM unit
+COPY_REQ_TOHM = 2000.0
+COPY_CF_FF = 0.5
+UNIT_FF = 50.0
+FEEDBACK_UNITS = 0.16
 
 # Cases the bench reads, and cases that must give the failing values
 READ = [
@@ -25,6 +33,8 @@ READ = [
     "bioamp_ac_gain_inside.spice",
     "bioamp_ac_notch_low.spice",
     "bioamp_ac_notch_high.spice",
+    "bioamp_ac_copy_equal.spice",
+    "bioamp_ac_copy_double.spice",
 ]
 FAILING_VALUES = [
     "bioamp_ac_hp_past.spice",
@@ -151,6 +161,20 @@ def crossing(response, level, start, stop):
     return 10 ** brentq(excess, exponents[k - 1], exponents[k], xtol=1e-12)
 
 
+def copy_is_open(case):
+    return re.search(r"^\.param\s+copy_open\s*=\s*1\s*$", (CASES / case).read_text(), re.M) is not None
+
+
+def copy_values(f_hp_hz, open_copy):
+    """Figures of the pseudo-resistor copy, with Req inferred from the block's f_hp."""
+    feedback = (FEEDBACK_UNITS * UNIT_FF + COPY_CF_FF) * 1e-15
+    inferred = 1 / (2 * math.pi * f_hp_hz * feedback) / 1e12
+    element = 0.0 if open_copy else COPY_REQ_TOHM
+    error = (inferred / element - 1) * 100 if element > 0 else 1e6
+    return {"req_inferred_tohm": inferred, "req_element_tohm": element, "req_err_pct": error,
+            "cf_ff": COPY_CF_FF, "unit_ff": UNIT_FF}
+
+
 def hand_values(case):
     """Every figure of a case from its elements, with the bench's failing values."""
     response = case_response(case)
@@ -163,6 +187,7 @@ def hand_values(case):
     if reference >= 20:
         values["f_hp_hz"] = crossing(response, reference - 3, 1e3, 1e-6) or 1e6
         values["f_lp_hz"] = crossing(response, reference - 3, 1e3, 1e6) or 1e6
+    values.update(copy_values(values["f_hp_hz"], copy_is_open(case)))
     return values
 
 
@@ -187,13 +212,57 @@ def assert_figures(values, expected):
     assert values["phase_deg"] == pytest.approx(expected["phase_deg"], abs=0.1)
 
 
+def assert_copy_figures(values, expected):
+    for name in COPY_FIGURES:
+        assert name in values, f"{name} not printed"
+        print(f"{name}: {values[name]:.6g}, hand {expected[name]:.6g}")
+    for name in ("req_element_tohm", "cf_ff", "unit_ff"):
+        assert values[name] == pytest.approx(expected[name], rel=1e-4), name
+
+    # Req follows f_hp, which the bench interpolates to within 1 %
+    assert values["req_inferred_tohm"] == pytest.approx(expected["req_inferred_tohm"], rel=0.01)
+    # Compare 1 + error as a ratio, with a floor for an unread corner (1e6 Hz),
+    # whose ratio lies under the printed figure's last digit
+    if expected["req_element_tohm"] > 0:
+        ratio = 1 + values["req_err_pct"] / 100
+        assert ratio == pytest.approx(1 + expected["req_err_pct"] / 100, rel=0.01, abs=1e-5)
+    else:
+        assert values["req_err_pct"] == expected["req_err_pct"]
+
+
 @pytest.mark.parametrize("case", READ + FAILING_VALUES)
 def test_figures_against_hand_values(case, tmp_path):
     expected = hand_values(case)
     result, values = run_ac(case, tmp_path)
     assert result.returncode == 0
     assert "error" not in output_of(result).lower()
+    assert "passes no in-phase current" not in output_of(result)
     assert_figures(values, expected)
+    assert_copy_figures(values, expected)
+
+
+# The block's Req equal to the copy's lies inside the +/-10 % row, and twice it
+# far outside. The bench's readings of both cases are held in the test above.
+def test_copy_cases_lie_either_side_of_the_req_row():
+    equal = hand_values("bioamp_ac_copy_equal.spice")["req_err_pct"]
+    double = hand_values("bioamp_ac_copy_double.spice")["req_err_pct"]
+    print(f"req_err_pct: equal {equal:.4g} %, double {double:.4g} %")
+    assert -10 < equal < 10
+    assert 90 < double < 110
+
+
+# An open copy gives the failing 1e6, with every other figure still read
+def test_open_copy_fails_the_req_row(tmp_path):
+    case = "bioamp_ac_copy_open.spice"
+    expected = hand_values(case)
+    result, values = run_ac(case, tmp_path)
+    output = output_of(result)
+    assert result.returncode == 0
+    assert "ac: the pseudo-resistor copy passes no in-phase current on one side" in output
+    assert_figures(values, expected)
+    assert_copy_figures(values, expected)
+    assert values["req_element_tohm"] == 0
+    assert not -10 <= values["req_err_pct"] <= 10
 
 
 # Each pair of cases lies either side of a limit of the measurement
@@ -296,5 +365,5 @@ def test_refused_case_gives_no_figure(case, message, tmp_path):
     assert result.returncode != 0
     assert "error" in output.lower()
     assert message.lower() in output.lower()
-    for name in FIGURES:
+    for name in FIGURES + COPY_FIGURES:
         assert name not in values, name

@@ -10,6 +10,9 @@ GENERATORS = {
     "ring": ("guardring.tcl", "nap::ringn", "nap_ringn"),
     "mirror": ("mirror.tcl", "nap::mirror", "nap_mirror"),
     "pseudores": ("pseudores.tcl", "nap::pseudores", "nap_pseudores"),
+    "ota2": ("ota.tcl", "nap::ota2", "nap_ota2"),
+    "bias": ("bias.tcl", "nap::bias", "nap_bias"),
+    "prbias": ("bias.tcl", "nap::prbias", "nap_prbias"),
 }
 
 
@@ -36,6 +39,9 @@ def test_bad_parameter_stops_the_build(kind, params, name, tmp_path):
     ("mirror", "type n in 1 out 4 w 2 l 2"),
     ("mirror", "type p in 3 out 6 w 3 l 1"),
     ("pseudores", "w 0.5 l 2"),
+    ("ota2", "tail_units 4 sink_units 4 degeneration_l 20 triode_l 10 cmtail_units 2"),
+    ("bias", "resistor_l 150 sink1_l 4"),
+    ("prbias", "pstage_l 4 nstage_l 8"),
 ])
 def test_other_sizes_build(kind, params, tmp_path):
     source, proc, cell = GENERATORS[kind]

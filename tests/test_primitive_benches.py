@@ -1,6 +1,7 @@
 # Pair, mirror and pseudo-resistor benches on ideal cells and on PDK devices
 
 import math
+import re
 import subprocess
 
 import pytest
@@ -15,8 +16,8 @@ def output_of(result):
 # Leakage of one drawn n-well into the substrate, from the PDK's ps2nw diode
 # (tref 30 C) at the bench's 1.65 V. The model gives the sidewall no emission
 # coefficient, so the sidewall takes the simulator's default of 1.
-WELL_AREA_UM2 = 3.9904
-WELL_PERIMETER_UM = 9.2
+WELL_AREA_UM2 = 3.1104
+WELL_PERIMETER_UM = 7.92
 
 
 def well_leak_fa(temp_c=27.0, volts=1.65):
@@ -33,6 +34,9 @@ def well_leak_fa(temp_c=27.0, volts=1.65):
 
 LEAK_FA = well_leak_fa()
 OFFSETS = {"250mv": 0.25, "m250mv": -0.25, "500mv": 0.5, "m500mv": -0.5}
+
+# Bias current of the sensed copy: each element of a case draws 20 pA from VDD
+BIAS_PA = 40.0
 
 
 def linear_offsets(r_p, r_n, voltages=tuple(OFFSETS)):
@@ -137,7 +141,32 @@ def check_hand_values(values, expected):
 def test_pseudores_against_hand_values(case, tmp_path):
     result, values = run_pseudores(case, tmp_path)
     assert result.returncode == 0
-    check_hand_values(values, PSEUDORES_HAND[case])
+    check_hand_values(values, {"bias_pa": BIAS_PA, **PSEUDORES_HAND[case]})
+
+
+# Elements that draw no bias, or just under 1 pA, stop the bench with no figure,
+# and the message gives the bias current
+@pytest.mark.parametrize("case, bias", [
+    ("pseudores_no_bias.spice", 0.0),
+    ("pseudores_bias_past.spice", 0.99),
+])
+def test_pseudores_without_bias_gives_no_figure(case, bias, tmp_path):
+    result, values = run_pseudores(case, tmp_path)
+    output = output_of(result)
+    assert result.returncode != 0
+    assert "error" in output.lower()
+    match = re.search(r"the elements draw (\S+) pA of bias current, so their bias is missing", output)
+    assert match, "no message"
+    assert float(match.group(1)) == pytest.approx(bias, abs=1e-6)
+    assert values == {}, f"figures printed: {sorted(values)}"
+
+
+# Just over 1 pA of bias, the bench reads the elements as usual
+def test_pseudores_with_bias_just_inside(tmp_path):
+    result, values = run_pseudores("pseudores_bias_inside.spice", tmp_path)
+    assert result.returncode == 0
+    assert "bias is missing" not in output_of(result)
+    check_hand_values(values, {**PSEUDORES_HAND["pseudores_p_worse.spice"], "bias_pa": 1.01})
 
 
 def cubic_values(p, n):
@@ -174,7 +203,10 @@ def cubic_values(p, n):
 
 
 # Each element's conductance differs at each sign and voltage, and the lowest
-# resistance under offset sits on the named element and sign (pS, pS/V, pS/V2)
+# resistance under offset sits on the named element and sign (pS, pS/V, pS/V2).
+# Both elements of an offset copy are driven together, so P and N differ by more
+# than ten times the tolerance at every offset, in both orders, to show that each
+# figure reads its own element.
 STRONG, OTHER = (1.0, 0.4, 2.0), (0.8, -0.3, 1.0)
 MIRRORED = {(1.0, 0.4, 2.0): (1.0, -0.4, 2.0), (0.8, -0.3, 1.0): (0.8, 0.3, 1.0)}
 
@@ -191,9 +223,12 @@ def test_pseudores_under_offset(case, p, n, lowest, tmp_path):
         readings = [expected[f"r_{e}_{s}{across}_tohm"] for e in "pn" for s in ("", "m")]
         assert len(set(readings)) == 4
         assert expected[f"r_{across}_tohm"] == expected[f"r_{lowest}{across}_tohm"]
+    for across in OFFSETS:
+        ratio = expected[f"r_p_{across}_tohm"] / expected[f"r_n_{across}_tohm"]
+        assert abs(ratio - 1) > 0.01, across
     result, values = run_pseudores(case, tmp_path)
     assert result.returncode == 0
-    check_hand_values(values, expected)
+    check_hand_values(values, {"bias_pa": BIAS_PA, **expected})
 
 
 # A reading that can't be made leaves its figure failing, even with the other
@@ -202,6 +237,7 @@ def test_pseudores_unread_under_offset(tmp_path):
     result, values = run_pseudores("pseudores_p_flat_plus.spice", tmp_path)
     assert result.returncode == 0
     check_hand_values(values, {
+        "bias_pa": BIAS_PA,
         "r_p_tohm": 1.0, "r_n_tohm": 2.0, "r_tohm": 1.0,
         "r_p_250mv_tohm": 0.0, "r_p_m250mv_tohm": 1.0, "r_n_250mv_tohm": 2.0, "r_n_m250mv_tohm": 2.0,
         "r_p_500mv_tohm": 0.0, "r_p_m500mv_tohm": 1.0, "r_n_500mv_tohm": 2.0, "r_n_m500mv_tohm": 2.0,
@@ -223,7 +259,7 @@ def test_pseudores_without_an_operating_point_gives_no_figure(tmp_path):
     assert result.returncode != 0
     assert "operating point could not be simulated" in output
     assert "Transient op" not in output
-    for name in ("r_tohm", "r_250mv_tohm", "r_500mv_tohm", "cf_ff", "i_1v_min_pa", "well_offset_mv"):
+    for name in ("bias_pa", "r_tohm", "r_250mv_tohm", "r_500mv_tohm", "cf_ff", "i_1v_min_pa", "well_offset_mv"):
         assert name not in values, name
 
 
@@ -234,6 +270,7 @@ def test_pseudores_without_an_operating_point_gives_no_figure(tmp_path):
 ])
 def test_open_pseudores_reads_as_failure(case, read, unread, tmp_path):
     result, values = run_pseudores(case, tmp_path)
+    assert values["bias_pa"] == pytest.approx(BIAS_PA, rel=1e-3)
     for name, start in PSEUDORES_UNREAD.items():
         print(f"{name}: {values.get(name, 'absent')}")
         assert values.get(name, start) == start, name
@@ -259,6 +296,7 @@ def test_pseudores_well_offset_follows_the_element_current(tmp_path):
     linear = LEAK_FA / 5e-4
     print(f"P offset {values['well_offset_p_mv']:.4g} mV, hand {expected['well_offset_p_mv']:.4g} mV, "
           f"{linear:.4g} mV if it were linear")
+    assert values["bias_pa"] == pytest.approx(BIAS_PA, rel=1e-3)
     assert values["well_leak_fa"] == pytest.approx(LEAK_FA, rel=1e-3)
     assert values["well_offset_p_mv"] == pytest.approx(expected["well_offset_p_mv"], rel=2e-3)
     assert values["well_offset_n_mv"] == pytest.approx(expected["well_offset_n_mv"], rel=1e-3)
@@ -272,6 +310,7 @@ def test_pseudores_well_offset_against_leakage_times_resistance(tmp_path):
     result, values = run_pseudores("pseudores_gate_middle.spice", tmp_path, corner="tt")
     assert result.returncode == 0
     assert "error" not in output_of(result).lower()
+    assert values["bias_pa"] == pytest.approx(BIAS_PA, rel=1e-3)
     assert values["well_leak_fa"] == pytest.approx(LEAK_FA, rel=1e-3)
     for element in "pn":
         hand = values["well_leak_fa"] * values[f"r_{element}_tohm"]
@@ -280,7 +319,7 @@ def test_pseudores_well_offset_against_leakage_times_resistance(tmp_path):
         assert 0.9 * hand < offset < hand
 
 
-# The bench's diode must follow the drawn wells: four n-wells, one per device
+# The bench's diode must follow the drawn wells of the element units
 def test_pseudores_well_diode_matches_drawn_wells(tmp_path):
     result = build_cell("pseudores.tcl", "nap::pseudores", "nap_pseudores", "", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -302,7 +341,9 @@ def test_pseudores_well_diode_matches_drawn_wells(tmp_path):
     bench = (ROOT / "bench" / "pseudores.sp").read_text()
     assert f".param well_area = {WELL_AREA_UM2}" in bench
     assert f".param well_perimeter = {WELL_PERIMETER_UM}" in bench
-    assert wells == [(WELL_AREA_UM2, WELL_PERIMETER_UM)] * 4
+    # The A and B wells of both elements are drawn alike, apart from the level
+    # shift's and the bias sources' wells
+    assert wells.count((WELL_AREA_UM2, WELL_PERIMETER_UM)) == 4
 
 
 # Hand values: |I(OUT) / (ratio x 100 nA) - 1| at the worst point of the sweep
@@ -337,7 +378,7 @@ def test_mirror_n_worst_error(case, expected, tmp_path):
     ("mirror.sp", "mirror_wrong_cell.spice", ["ratio_err_pct"]),
     ("mirror_n.sp", "mirror_n_wrong_cell.spice", ["ratio_err_pct"]),
     ("pseudores.sp", "pseudores_wrong_cell.spice",
-     ["r_tohm", "cf_ff", "i_1v_min_pa", "r_250mv_tohm", "r_500mv_tohm", "well_offset_mv"]),
+     ["bias_pa", "r_tohm", "cf_ff", "i_1v_min_pa", "r_250mv_tohm", "r_500mv_tohm", "well_offset_mv"]),
 ])
 def test_missing_cell_gives_no_figure(bench, case, names, tmp_path):
     result, values = run_bench(bench, case, tmp_path)
@@ -424,7 +465,7 @@ OUTSIDE = [
     ("pair.sp", "pair_no_devices.spice", 1, ["s = 1203.3 V"]),
     ("mirror.sp", "mirror_op_outside.spice", 2, ["xdut.high = 10 V", "xdut.low = -1 V"]),
     ("mirror_n.sp", "mirror_n_op_outside.spice", 2, ["xdut.high = 10 V", "xdut.low = -1 V"]),
-    ("pseudores.sp", "pseudores_op_outside.spice", 24, ["xp.xdut.high = 10 V", "xw.low = -1 V"]),
+    ("pseudores.sp", "pseudores_op_outside.spice", 16, ["xp.xdut.high = 10 V", "xw.low = -1 V"]),
 ]
 
 

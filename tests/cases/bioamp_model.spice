@@ -46,3 +46,25 @@ RYN YN V2N 1e16
 IDD VDD VSS {idd}
 RIB IBIAS VSS 1e6
 .ends bioamp_model
+
+* Stand-ins for the ac bench's pseudo-resistor copy, its bias and a MIM unit
+* Both elements of the copy are 2000 Tohm, with 0.4 fF across P and 0.6 fF
+* across N, so the bench's mean of the pair is 0.5 fF. The unit is 50 fF
+* whatever its size. A case opens the
+* P element by setting copy_open = 1 after this include, because ngspice keeps
+* the last value given to a parameter.
+.include pseudores_bias.spice
+.param copy_open = 0
+
+.subckt nap_pseudores AP BP AN BN RP RN VDD VSS
+.if (copy_open == 0)
+RP AP BP 2e15
+.endif
+CP AP BP 0.4f
+RN AN BN 2e15
+CN AN BN 0.6f
+.ends nap_pseudores
+
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 params: w=1 l=1
+C1 c0 c1 50f
+.ends sky130_fd_pr__cap_mim_m3_1

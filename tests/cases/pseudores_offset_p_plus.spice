@@ -2,7 +2,11 @@
 * lowest resistance under offset on P with A above B
 * Each element passes i = g0 v + k2 v^2 + k3 v^3 (pA, v in V from A to B)
 * P: g0 1, k2 0.4, k3 2; N: g0 0.8, k2 -0.3, k3 1
-.subckt nap_pseudores AP BP AN BN VSS
+.include pseudores_bias.spice
+
+.subckt nap_pseudores AP BP AN BN RP RN VDD VSS
+IBIASP VDD VSS 20p
+IBIASN VDD VSS 20p
 BXP AP BP i = 1e-12 * (1 * v(AP,BP) + 0.4 * v(AP,BP) * v(AP,BP) + 2 * v(AP,BP) * v(AP,BP) * v(AP,BP))
 BXN AN BN i = 1e-12 * (0.8 * v(AN,BN) - 0.3 * v(AN,BN) * v(AN,BN) + 1 * v(AN,BN) * v(AN,BN) * v(AN,BN))
 .ends nap_pseudores

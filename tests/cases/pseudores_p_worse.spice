@@ -1,6 +1,10 @@
 * Ideal pseudo-resistors: P is the worse element on both figures
 * P: 1 Tohm with 0.3 fF, N: 2 Tohm with 0.2 fF
-.subckt nap_pseudores AP BP AN BN VSS
+.include pseudores_bias.spice
+
+.subckt nap_pseudores AP BP AN BN RP RN VDD VSS
+IBIASP VDD VSS 20p
+IBIASN VDD VSS 20p
 RP AP BP 1e12
 CP AP BP 0.3f
 RN AN BN 2e12

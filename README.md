@@ -12,9 +12,11 @@ Every cell is drawn by a Tcl procedure from a parameter dict, in the style of th
 | nap_pair | layout/pair.tcl | netlist/nap_pair.spice | drc, lvs, pex and the offset row pass | doc/primitives.rst |
 | nap_ringn, nap_ringp | layout/guardring.tcl | netlist/nap_ringn.spice, netlist/nap_ringp.spice | drc and pex pass; lvs is open (see signoff/pending) | doc/primitives.rst |
 | nap_mirror, nap_mirror_n | layout/mirror.tcl | netlist/nap_mirror.spice, netlist/nap_mirror_n.spice | drc, lvs, pex and their ratio rows pass | doc/primitives.rst |
-| nap_pseudores | layout/pseudores.tcl | netlist/nap_pseudores.spice | drc, lvs, pex and its resistance, capacitance and recovery rows pass | doc/primitives.rst |
-| nap_bias, nap_ota1, nap_ota2 | | netlist/nap_bias.spice, netlist/nap_ota1.spice, netlist/nap_ota2.spice | schematics held to their benches at every corner; no layout yet | doc/amplifiers.rst |
-| nap_bioamp | | netlist/nap_bioamp.spice | schematic held to the ac, noise, cmrr, psrr, loop, step and power-up benches at every corner, and over 30 mismatch samples where a row asks; step_recovery is missed at seven corners (signoff/pending); no layout yet | doc/nap_bioamp.rst |
+| nap_pseudores | layout/pseudores.tcl | netlist/nap_pseudores.spice, typed out by netlist/pseudores.tcl | drc, lvs, pex and its rows at every corner pass on the extraction, biased by the extracted nap_bias and nap_prbias; the row at 0.25 V across is missed in 4 of 30 mismatch samples at ff_0 (signoff/pending) | doc/primitives.rst, doc/pseudores_study.rst |
+| nap_prbias | layout/bias.tcl | netlist/nap_prbias.spice, typed out by netlist/pseudores.tcl | the pseudo-resistors' bias chain, 100 nA down to 10 pA a unit; drc, lvs and pex pass | doc/primitives.rst, doc/amplifiers.rst |
+| nap_ota1, nap_ota2 | layout/ota.tcl | netlist/nap_ota1.spice, netlist/nap_ota2.spice | drc, lvs and pex pass; the ota benches run on the extraction (capacitance) at every corner and over their samples | doc/amplifiers.rst |
+| nap_bias | layout/bias.tcl | netlist/nap_bias.spice | drc, lvs and pex pass; held to its benches at every corner | doc/amplifiers.rst |
+| nap_bioamp | | netlist/nap_bioamp.spice | schematic held to the ac, noise, cmrr, psrr, loop, step and power-up benches at every corner, and over 30 mismatch samples where a row asks; power_up, power_up_mc and step_recovery_mc are missed (signoff/pending); no layout yet | doc/nap_bioamp.rst |
 | nap_pump | | | not built yet | |
 
 What is not built or not met yet is listed in signoff/pending, one row each with its reason. The list is printed at the end of every sign-off run.
@@ -49,7 +51,7 @@ Two commands do all the set-up on a fresh machine.
 
 `make` alone builds every GDS under build/gds/ from layout/*.tcl, with Magic in batch and the PDK's magicrc. Each cell builds in its own folder under build/run/, so `make -j` is safe. `make check` runs the layout checks on the built cells (doc/primitives.rst, section Layout checks). Each check exits 0 on a pass, 1 on a failure and 2 when its input can't be read.
 
-The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limits.toml and signoff/pump.limits.toml are equal copies of the locked files, and each is included by the configuration of its name. Every configuration sets gmin to 1e-18 S in its `[spice]` options, or the lowest value at which its benches converge. ngspice's default of 1e-12 S caps a pseudo-resistor at about 1.5 Tohm, and 1e-15 S still holds the element at its own floor at the cold corners (1934 Tohm at ss, 0 C) and lowers it by a quarter at tt, 27 C. signoff/primitives.toml keeps 1e-16 S, because the pseudores bench finds no operating point at ss, 0 C and sf, 0 C below it. The element's DC current there is under ngspice's round-off of about 1e-17 A. signoff/bioamp.toml keeps 1e-14 S, the lowest at which the block converges at every corner, and doc/nap_bioamp.rst (section Operating point and gmin) gives what that floor does to its figures.
+The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limits.toml and signoff/pump.limits.toml are equal copies of the locked files, and each is included by the configuration of its name. Every configuration sets gmin to 1e-18 S in its `[spice]` options, or the lowest value at which its benches converge. ngspice's default of 1e-12 S caps a pseudo-resistor at about 1.5 Tohm. signoff/primitives.toml and signoff/bioamp.toml both set 1e-18 S, at which the pseudores bench and every bench of the block find their operating points at all eleven corners and in every sample with the biased pseudo-resistor (``signoff run``, doc/pseudores_study.rst). With the first element, gate on the middle node, the configurations had to keep 1e-16 S and 1e-14 S, and doc/nap_bioamp.rst (section Operating point and gmin) says what that floor did to the block's figures.
 
 ## Continuous integration
 
@@ -66,3 +68,6 @@ The run was timed on two cores with the command below, from a fresh clone and an
 | the front end's schematic added, with its ac, noise, cmrr and psrr benches over every corner and 30 samples | 147 s |
 | the loop, step and power-up benches added at every corner | 239 s |
 | A1's and A2's branch and common-mode rows over 30 samples at three corners, f_lp and supply over 30 samples at ff_70 | 581 s |
+| the power-up bench read on the summing nodes with a test tone, 1 ms time steps in the step and power-up benches | 992 s |
+| the biased pseudo-resistor with nap_prbias, gmin 1e-18 S, f_hp and step recovery over 30 samples, the element's rows over 30 samples | 2750 s |
+| nap_ota1 and nap_ota2 laid out, their benches on the extraction at every corner and over 30 samples at three corners (timed while other runs shared the machine) | 3115 s |
