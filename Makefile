@@ -13,7 +13,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 
 # Cells, each from its generator in layout/
-CELLS = nap_caparray nap_pair nap_ringn nap_ringp nap_pseudores nap_mirror nap_mirror_n nap_ota1 nap_ota2 nap_bias nap_prbias
+CELLS = nap_caparray nap_pair nap_ringn nap_ringp nap_pseudores nap_mirror nap_mirror_n nap_ota1 nap_ota2 nap_bias nap_prbias nap_bioamp
 nap_caparray_SOURCE = layout/caparray.tcl
 nap_caparray_PROC = nap::caparray
 nap_pair_SOURCE = layout/pair.tcl
@@ -36,6 +36,8 @@ nap_bias_SOURCE = layout/bias.tcl
 nap_bias_PROC = nap::bias
 nap_prbias_SOURCE = layout/bias.tcl
 nap_prbias_PROC = nap::prbias
+nap_bioamp_SOURCE = layout/bioamp.tcl
+nap_bioamp_PROC = nap::bioamp
 
 GDS = $(CELLS:%=build/gds/%.gds)
 
@@ -44,6 +46,10 @@ build/gds/nap_ota1.gds build/gds/nap_ota2.gds: layout/pair.tcl layout/mirror.tcl
 
 # The bias cells draw with the amplifiers' routines
 build/gds/nap_bias.gds build/gds/nap_prbias.gds: layout/ota.tcl layout/pair.tcl layout/mirror.tcl
+
+# The front end draws every cell under it with their generators
+build/gds/nap_bioamp.gds: layout/bias.tcl layout/ota.tcl layout/pair.tcl layout/mirror.tcl \
+    layout/caparray.tcl layout/pseudores.tcl
 
 NETLISTS = netlist/nap_caparray.spice netlist/nap_mirror.spice netlist/nap_mirror_n.spice \
     netlist/nap_pseudores.spice netlist/nap_prbias.spice

@@ -169,6 +169,7 @@ proc nap::bias_build {cell blocks left right ports} {
         }
         set cx [lindex [dict get $columns $net] 0]
         dict set port_boxes $net [list [expr {$cx - 40}] [expr {[lindex $ys end] - 80}] [expr {$cx + 40}] [lindex $ys end]]
+        set nap::columns($cell,$net) [list $cx [lindex $ys 0] [lindex $ys end]]
     }
     foreach cx [dict get $columns VSS] {
         nap::ota_via2 $cx [expr {$ring / 2}]

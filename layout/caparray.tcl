@@ -466,6 +466,9 @@ proc nap::caparray {cell params} {
         lappend shapes [list metal5 [expr {$x1 - $overhang}] $ty1 [expr {$centre - $swap_half}] [expr {$ty1 + $m5_width}] $name]
         set sx [expr {$centre - $swap_via}]
         lappend shapes [list via4 [expr {$sx - $via4 / 2}] $vy [expr {$sx + $via4 / 2}] [expr {$vy + $via4}] $name]
+
+        # Record the track's outer end, its column and its height for the block
+        set nap::summing($cell,$name) [list [expr {$x1 - $overhang}] $x1 $x2 $ty1 [expr {$ty1 + $m5_width}]]
     }
 
     # Shields: each rises from a VSS line in the row gap under its inner band.
@@ -487,6 +490,7 @@ proc nap::caparray {cell params} {
 
     # VSS track, fed from the outer shield
     lassign [dict get $shield_x 0] x1 x2
+    set nap::summing($cell,shield) [list $x1 $x2]
     set cx [expr {($x1 + $x2) / 2}]
     set vy [expr {$shield_y + ($m5_width - $via4) / 2}]
     lappend shapes [list via4 [expr {$cx - $via4 / 2}] $vy [expr {$cx + $via4 / 2}] [expr {$vy + $via4}] VSS]

@@ -3,6 +3,17 @@
 namespace eval nap {
     # Magic internal grid of the kit (magscale 1 2)
     variable grid 0.005
+
+    # Port columns of the cells drawn in this session, (cell,net) -> {x y1 y2},
+    # for the generators that place those cells
+    variable columns
+    array set columns {}
+
+    # Summing tracks of the arrays drawn in this session, (cell,net) ->
+    # {outer end, column x1, column x2, track y1, track y2}, and (cell,shield)
+    # -> the outer VSS shield column {x1 x2}
+    variable summing
+    array set summing {}
 }
 
 # Convert microns to internal units

@@ -580,6 +580,7 @@ proc nap::ota {cell params} {
         }
         set cx [lindex [dict get $columns $net] 0]
         dict set port_boxes $net [list [expr {$cx - 40}] [expr {[lindex $ys end] - 80}] [expr {$cx + 40}] [lindex $ys end]]
+        set nap::columns($cell,$net) [list $cx [lindex $ys 0] [lindex $ys end]]
     }
     foreach cx [dict get $columns VSS] {
         nap::ota_via2 $cx [expr {$ring / 2}]
