@@ -606,8 +606,8 @@ proc nap::ota {cell params} {
 # A1: common-centroid pair, degenerated sinks
 proc nap::ota1 {cell params} {
     return [nap::ota $cell [dict merge {
-        pair centroid tail_w 8 tail_l 8 tail_units 12 cascode_w 4 cascode_l 4
-        sink_w 1 sink_l 8 sink_units 8 degeneration_l 100 clamp_w 0.42 clamp_l 1
+        pair centroid tail_w 8 tail_l 8 tail_units 14 cascode_w 4 cascode_l 4
+        sink_w 1 sink_l 8 sink_units 9 degeneration_l 88.89 clamp_w 0.42 clamp_l 1
         ncascode_w 2 ncascode_l 4 pcascode_w 2 pcascode_l 4 load_w 2 load_l 8
         triode_w 1 triode_l 10 replica_units 1 cmpair_w 4 cmpair_l 4
         cmtail_w 8 cmtail_l 16 cmtail_units 2} $params]]

@@ -33,9 +33,10 @@ XNO4 CP NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16
 XDCP1 CPM CPM VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XDCP2 CP CP CPM CPM sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 
-* A1 sink gate: two PMOS units into two sink units on a quarter of the sinks' resistor
+* A1 sink gate: two PMOS units into two sink units on a resistor 4.5 times as long
+* as the sinks' (two of A1's nine units a side)
 * Each sink unit of A1 carries one PMOS unit's current, so the sinks copy PG
-* through two ratios of several units each, like A1's twelve-unit tail.
+* through two ratios of several units each, like A1's fourteen-unit tail.
 XPO5_1 PX5 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
 XPO5_2 PX5 PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
 XPC5_1 BN1 BT PX5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4

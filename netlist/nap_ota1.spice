@@ -2,7 +2,7 @@
 * PG and BT bias the tail, and NG is the NMOS mirror gate of nap_bias.
 .subckt nap_ota1 INP INN OUTP OUTN VCM PG BT BN CN CP NG VDD VSS
 
-* Tail, twelve PMOS units on the shared reference
+* Tail, fourteen PMOS units on the shared reference
 XT1_1 TX PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
 XT1_2 TX PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
 XT1_3 TX PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
@@ -15,6 +15,8 @@ XT1_9 TX PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
 XT1_10 TX PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
 XT1_11 TX PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
 XT1_12 TX PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
+XT1_13 TX PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
+XT1_14 TX PG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8
 XT3_1 S BT TX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XT3_2 S BT TX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XT3_3 S BT TX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
@@ -27,11 +29,13 @@ XT3_9 S BT TX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XT3_10 S BT TX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XT3_11 S BT TX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 XT3_12 S BT TX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XT3_13 S BT TX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
+XT3_14 S BT TX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4
 
 * Input pair
 XPAIR INP INN F1 F2 S VDD VSS nap_pair
 
-* Folding sinks, eight 1/8 um units a side on one degeneration resistor
+* Folding sinks, nine 1/8 um units a side on one degeneration resistor
 XS1_1 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS1_2 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS1_3 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
@@ -40,6 +44,7 @@ XS1_5 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS1_6 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS1_7 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS1_8 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
+XS1_9 F1 BN R1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_1 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_2 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_3 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
@@ -48,8 +53,9 @@ XS2_5 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_6 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_7 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
 XS2_8 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
-XR1 R1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=100
-XR2 R2 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=100
+XS2_9 F2 BN R2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8
+XR1 R1 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=88.89
+XR2 R2 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=88.89
 
 * Clamps of the resistor nodes to VDD, off in operation, as in nap_bias
 XK1 VDD VDD R1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
@@ -77,7 +83,7 @@ XPL3 L3 IL SR VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8
 XPC3 IL CP L3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4
 
 * Common-mode pairs: each output against VCM, the VCM sides draw the replica current
-* The branch current is the difference of the 800 nA sink and the 600 nA from
+* The branch current is the difference of the 900 nA sink and the 700 nA from
 * the pair, and the triode devices alone let mismatch move the outputs by
 * hundreds of mV.
 XM1 VDD OUTP TC1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4

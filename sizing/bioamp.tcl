@@ -28,7 +28,7 @@ namespace eval sizing {
     variable load 1e-12
     variable a1_output 0.05e-12
     variable gm_margin 1.1
-    variable tail_units 12
+    variable tail_units 14
     variable offset_max 1e-3
     variable offset_design 0.85e-3
     variable substrate_max 0.01
@@ -795,13 +795,16 @@ proc sizing::report {table} {
 
     # Pair at the tail that A1 draws
     # The tail is a common-centroid group of PMOS units on the shared reference,
-    # whose count must be even, so it draws 12 units, not the ratio above.
+    # whose count must be even. It draws 14 units, the even count above the
+    # ratio: the laid-out block adds about 180 fF to each output and 200 fF to
+    # each summing node, which the load above leaves out (doc/nap_bioamp.rst,
+    # Post-layout).
     set drawn [sizing::candidate $w $l [dict get $devices "$w,$l"] [expr {$tail_units * $ibias / 2.0}]]
     if {![dict get $drawn feasible]} {
         error [format "the drawn tail of %d units lies outside the table of %g/%g um" $tail_units $w $l]
     }
     set gm_floor [sizing::gm_floor $f_lp_min [dict get $drawn cl] $am $c3 $c4 [dict get $drawn cin]]
-    lappend rows [sizing::row "Tail drawn in A1" [format "%d units, %.2f uA" $tail_units [expr {$tail_units * $ibias * 1e6}]] "even unit count"]
+    lappend rows [sizing::row "Tail drawn in A1" [format "%d units, %.2f uA" $tail_units [expr {$tail_units * $ibias * 1e6}]] "even unit count above the ratio"]
     lappend rows [sizing::row "Input device gm and f_lp at the drawn tail, ss 70 C" \
         [format "%.2f uS, %.0f Hz" [expr {[dict get $drawn gm] * 1e6}] [dict get $drawn f_lp]] \
         [format "%+.0f %% against the gm floor without margin" [expr {([dict get $drawn gm] / $gm_floor - 1.0) * 100.0}]]]
