@@ -30,11 +30,17 @@ MAX_PHASE_STEP_DEG = 90.0
 # A2's loop is read with the C1 plates on OUTP and OUTN held at AC ground (held),
 # which opens the signal loop around it. With the signal loop closed the circuit
 # broken at C2 has poles in the right half-plane, and its phase margins mean
-# nothing.
+# nothing. The plates of every capacitor from an A1 output to A2's nets are
+# held, because on the extraction each output also couples into A2's nets
+# inside the array: 0.0175 fF from OUTP to YN and from OUTN to YP close a loop
+# through C4 and A1 around the break at C2, and with only C1 held the bench read
+# -80 deg at tt_27 for a loop that crosses unity with 100 deg of phase; holding
+# those two plates as well read 80 deg. The 16 to 30 fF from OUTP and OUTN into
+# V2P and V2N are held for the same reason.
 LOOPS = [
     {"name": "signal", "parts": "plates", "mode": "differential", "sides": (("v2p", "xn"), ("v2n", "xp"))},
     {"name": "a2", "parts": "plates", "mode": "differential", "sides": (("v2p", "yp"), ("v2n", "yn")),
-     "held": (("outp", "yp"), ("outn", "yn"))},
+     "held": (("outp", ("yp", "yn", "v2p", "v2n")), ("outn", ("yn", "yp", "v2n", "v2p")))},
     {"name": "a1_cm", "parts": "senses", "mode": "common", "sides": (("outp",), ("outn",))},
     {"name": "a2_cm", "parts": "senses", "mode": "common", "sides": (("v2p",), ("v2n",))},
 ]
@@ -280,12 +286,13 @@ def find_terminals(devices, kind, side):
     for index, device in enumerate(devices):
         if kind == "plates":
             driven, summing = side
+            targets = (summing,) if isinstance(summing, str) else summing
             if len(device.plates) != 2:
                 continue
             first, second = (device.tokens[position] for position in device.plates)
-            if on_net(first, driven) and on_net(second, summing):
+            if on_net(first, driven) and any(on_net(second, net) for net in targets):
                 found.append((index, device.plates[0]))
-            elif on_net(second, driven) and on_net(first, summing):
+            elif on_net(second, driven) and any(on_net(first, net) for net in targets):
                 found.append((index, device.plates[1]))
         else:
             for position in device.gates + device.controls:
@@ -314,7 +321,8 @@ def break_loops(devices, loops=LOOPS):
             for label, side in zip("pn", loop.get(key, ())):
                 found = find_terminals(devices, kind, side)
                 if not found:
-                    what = " to ".join(net.upper() for net in side)
+                    what = " to ".join(net.upper() if isinstance(net, str) else " or ".join(n.upper() for n in net)
+                                       for net in side)
                     raise BenchError(f"loop {name}: no {PART_NAMES[kind]} on {what}")
                 tag = f"{'loop' if group == 'tian' else 'hold'}_{name}_{label}"
                 probe = place_probe(devices, found, tag)

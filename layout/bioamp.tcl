@@ -197,8 +197,11 @@ proc nap::bioamp {cell params} {
     set a1_top [lindex $t_a1 4]
 
     # Channel of the X summing nets: metal 2 lines, Req's pair, then the X run
+    #   The output line lies next to A1's ring, with VSS between it and the
+    #   pseudo-resistor bias: OUTP once ran beside RP and put 2.3 fF on that
+    #   high-impedance node, which turned A2's loop on the extraction.
     set xline [dict create]
-    foreach net {VSS RN RP VDD OUT} k {0 1 2 3 4} {
+    foreach net {OUT VSS VDD RN RP} k {0 1 2 3 4} {
         dict set xline $net [expr {$a1_top + [nap::i 2.5] + $k * $pitch}]
     }
     set t_req [nap::bioamp_put $cell nap_pseudores h [expr {$a1_top + [nap::i 9.0]}]]
@@ -399,7 +402,7 @@ proc nap::bioamp {cell params} {
         nap::bioamp_via via2 $vss_x [dict get $lines VSS]
 
         # Lines out to the buses
-        set right_end [expr {$lines eq $xline ? [lindex [nap::bioamp_label $cell nap_ota1 $t_a1 INN] 0] : $xy}]
+        set right_end [expr {$lines eq $xline ? $xd + [nap::i 1.5] : $xy}]
         nap::bioamp_wire metal2 [dict get $bus VSS] [dict get $lines VSS] $right_end [dict get $lines VSS] $w2
         nap::bioamp_via via2 [dict get $bus VSS] [dict get $lines VSS]
         nap::bioamp_wire metal2 [dict get $bus VDD] [dict get $lines VDD] [nap::i 3.0] [dict get $lines VDD] $w2

@@ -333,7 +333,7 @@ proc nap::caparray {cell params} {
     set region_left [expr {$x - $shield_width}]
 
     # Driven nets of the left side and their trunks outside the summing columns, innermost first
-    set driven {INP V2N V2P OUTP OUTN INN}
+    set driven {V2N V2P INP INN OUTP OUTN}
     set trunk_width [nap::i 0.5]
     set trunk_pitch [nap::i 1.0]
     set trunk_right [expr {$region_left - [nap::i 0.8]}]

@@ -13,6 +13,7 @@ GENERATORS = {
     "ota2": ("ota.tcl", "nap::ota2", "nap_ota2"),
     "bias": ("bias.tcl", "nap::bias", "nap_bias"),
     "prbias": ("bias.tcl", "nap::prbias", "nap_prbias"),
+    "bioamp": ("bioamp.tcl", "nap::bioamp", "nap_bioamp"),
 }
 
 
@@ -42,6 +43,7 @@ def test_bad_parameter_stops_the_build(kind, params, name, tmp_path):
     ("ota2", "tail_units 4 sink_units 4 degeneration_l 20 triode_l 10 cmtail_units 2"),
     ("bias", "resistor_l 150 sink1_l 4"),
     ("prbias", "pstage_l 4 nstage_l 8"),
+    ("bioamp", "gap 6 shield 2.4"),
 ])
 def test_other_sizes_build(kind, params, tmp_path):
     source, proc, cell = GENERATORS[kind]

@@ -169,8 +169,9 @@ def broken(elements, name, hold=True):
     for label, (_, terminals) in zip("pn", sides):
         for element, position in terminals:
             by_name[element][2][position] = "b_" + label
-    for label, (element, position) in zip("pn", HELD.get(name, []) if hold else []):
-        by_name[element][2][position] = "h_" + label
+    # Held plates alternate P and N sides
+    for index, (element, position) in enumerate(HELD.get(name, []) if hold else []):
+        by_name[element][2][position] = "h_" + "pn"[index % 2]
     return copy
 
 
@@ -501,3 +502,24 @@ def test_schematic_breaks():
         assert counts[("a2_cm", "loop", side)] == (f"v2{side}", 2)
     gates = sorted(device.name for device in devices if "loop_a1_cm_p" in device.tokens)
     assert gates == ["xa1.xm1", "xa1.xt1"]
+
+
+# An output coupled into A2's outputs: the bench holds those plates with C1's
+# and reads A2's loop as the hand model does with all four held
+def test_output_to_v2_coupling_is_held(tmp_path, monkeypatch):
+    cells, _, global_nets = loop.read_netlist((CASES / "loop_out_v2.spice").read_text())
+    probes = loop.break_loops(loop.flatten(cells, "nap_bioamp", global_nets))
+    held = {probe["tag"]: (probe["driver"], probe["count"]) for probe in probes["a2"]["held"]}
+    print(held)
+    assert held == {"hold_a2_p": ("outp", 2), "hold_a2_n": ("outn", 2)}
+
+    elements = case_elements("loop_out_v2.spice")
+    monkeypatch.setitem(HELD, "a2", [("c1p", 0), ("c1n", 0)])
+    only_c1 = hand_crossings(lambda hz: hand_gain(elements, "a2", hz))
+    monkeypatch.setitem(HELD, "a2", [("c1p", 0), ("c1n", 0), ("cpvp", 0), ("cpvn", 0)])
+    both = hand_crossings(lambda hz: hand_gain(elements, "a2", hz))
+    print("C1 held:", only_c1)
+    print("C1 and the couplings held:", both)
+    result, values = run_loop("loop_out_v2.spice", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert values["a2_pm_deg"] == pytest.approx(min(entry["margin"] for entry in both), abs=0.05)
