@@ -1,7 +1,10 @@
 Power-up of nap_bioamp
 
 * Ramp, bench length, test tone and settling window, in seconds and volts
-.param ramp=1m run_length=3 tone_length=20m tone_hz=1k tone_amp=100u window=10m
+* The run lasts 1.5 s, half as long again as the rows' 1000 ms, so that a
+* start that misses a row reads the bench's length. It was 3 s until the
+* block ran on its extraction, where 41 runs of 3 s took 31 CPU minutes.
+.param ramp=1m run_length=1.5 tone_length=20m tone_hz=1k tone_amp=100u window=10m
 .param tone_at={run_length - tone_length}
 .csparam run_length={run_length}
 .csparam tone_at={tone_at}

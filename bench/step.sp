@@ -1,7 +1,10 @@
 Step recovery of nap_bioamp
 
 * Step timing, in seconds
-.param step_at=10m step_rise=1u run_length=3
+* The run lasts 1.5 s, half as long again as the rows' 1000 ms, so that a
+* recovery that misses a row reads the bench's length. It was 3 s until the
+* block ran on its extraction, where 41 runs of 3 s took 16 CPU minutes.
+.param step_at=10m step_rise=1u run_length=1.5
 .csparam step_at={step_at}
 .csparam run_length={run_length}
 

@@ -17,7 +17,7 @@ source [file join [file dirname [info script]] caparray.tcl]
 source [file join [file dirname [info script]] pseudores.tcl]
 
 proc nap::bioamp_defaults {} {
-    return {gap 4.0 shield 3.6}
+    return {gap 4.0 shield 3.6 trim 36.0}
 }
 
 # Check the parameters and return the complete set
@@ -28,6 +28,8 @@ proc nap::bioamp_params {cell params} {
     nap::require_grid $cell gap [dict get $all gap]
     nap::require_number $cell shield [dict get $all shield] 1.6 3.6
     nap::require_grid $cell shield [dict get $all shield]
+    nap::require_number $cell trim [dict get $all trim] 0.0 40.0
+    nap::require_grid $cell trim [dict get $all trim]
     return $all
 }
 
@@ -279,6 +281,16 @@ proc nap::bioamp {cell params} {
         nap::bioamp_wire metal4 $sx $y_xh $bx $y_xh $ws
         nap::bioamp_wire metal4 $in_x $y_xh $in_x $via_y $ws
         nap::bioamp_wire metal4 $bx $y_xh $bx $by $ws
+
+        # XP's balance: A1's input pair gives its G1 terminal, on XN, about 4 fF
+        # more than G2, which turns the input common mode into a differential
+        # signal (CMRR 55 dB on the extraction). XP's run is widened to 2 um over
+        # its shield for a length trim, beside its tooth to A1.
+        if {$p eq "P" && [dict get $params trim] > 0} {
+            set t1 [expr {$in_x + $sh + [nap::i 1.0]}]
+            set t2 [expr {$t1 + [nap::i [dict get $params trim]]}]
+            nap::paint metal4 $t1 [expr {$y_xh - [nap::i 1.0]}] $t2 [expr {$y_xh + [nap::i 1.0]}]
+        }
 
         # X's shield
         nap::paint metal3 [expr {$sx - $sh}] [expr {$y_xh - $sh}] [expr {$sx + $sh}] [expr {$ex_x + [nap::i 1.0]}]
