@@ -42,10 +42,10 @@ both at 100 nA, with 4/4 um cascodes, so a ratio is a count of units.
      - Feeds
      - Units
    * - A1 tail (in nap_ota1)
-     - the pair of A1, 1.2 uA
-     - 12 PMOS units on PG
+     - the pair of A1, 1.4 uA
+     - 14 PMOS units on PG
    * - BN1 replica
-     - A1's sinks, 800 nA a side
+     - A1's sinks, 900 nA a side
      - 2 PMOS units on PG into 2 sink units (1/8 um) on a 400 um resistor, cascoded like the sinks
    * - A2 tail (in nap_ota2)
      - the pair of A2, 200 nA
@@ -96,11 +96,15 @@ their output units interleaved in the middle row and dummies at the row ends. It
 nap_ota1
 --------
 
-A1 is a fully differential folded cascode. Its PMOS input pair is nap_pair and its tail is 12 PMOS
-units of 8/8 um on PG, under 4/4 um cascodes on BT (1.2 uA). Each side has eight nfet_g5v0d10v5 sink
-units of 1/8 um on one res_xhigh_po resistor of 0.35 x 100 um, an NMOS cascode of 2/4 um, and a PMOS
-cascode load of 2/8 um under a 2/4 um cascode. The folded branch carries 200 nA, the difference of
-the 800 nA sink and the 600 nA from the pair. Each input inverts to the output it folds to (INP to
+A1 is a fully differential folded cascode. Its PMOS input pair is nap_pair and its tail is 14 PMOS
+units of 8/8 um on PG, under 4/4 um cascodes on BT (1.4 uA). Each side has nine nfet_g5v0d10v5 sink
+units of 1/8 um on one res_xhigh_po resistor of 0.35 x 88.89 um (two ninths of nap_bias's 400 um,
+which carries two units), an NMOS cascode of 2/4 um, and a PMOS cascode load of 2/8 um under a
+2/4 um cascode. The folded branch carries 200 nA, the difference of the 900 nA sink and the 700 nA
+from the pair. The tail was 12 units and the sinks eight until the block was laid out: on the
+block's extraction f_lp read 4660 to 4811 Hz at the five 70 C corners with that tail, and 5110 to
+5405 Hz with 14 units and nine sinks (``signoff sim signoff/bioamp.toml ac``, doc/nap_bioamp.rst,
+section Post-layout). Each input inverts to the output it folds to (INP to
 OUTN), so the gain from INP − INN to OUTP − OUTN is positive.
 
 .. list-table:: Ports of nap_ota1
@@ -347,7 +351,7 @@ their columns.
      - mirrored pair
      - none
    * - tail and its cascodes
-     - 12 units each
+     - 14 units each
      - 2 units each
    * - input pair
      - nap_pair with its guard ring
@@ -366,8 +370,8 @@ source and drain on their rail and are not in the schematics.
      - Area
      - Outline
    * - nap_ota1
-     - 37764 um²
-     - 197.7 × 191.0 um
+     - 41752 um² (37764 um² with the 12-unit tail)
+     - 218.6 × 191.0 um
    * - nap_ota2
      - 26514 um²
      - 186.2 × 142.4 um
@@ -389,40 +393,40 @@ common mode within 0.05 mV.
      - Schematic, worst corner
      - Extraction, worst corner
    * - ota1.gain_db
-     - 105.6 dB
-     - 105.6 dB
-     - 99.41 dB (ss_70)
-     - 99.41 dB (ss_70)
+     - 105.9 dB
+     - 105.9 dB
+     - 99.70 dB (ss_70)
+     - 99.69 dB (ss_70)
    * - ota1.ugf_hz
-     - 1.57 MHz
-     - 1.40 MHz
-     - 1.37 MHz (ss_70)
-     - 1.21 MHz (ss_70)
+     - 1.81 MHz
+     - 1.56 MHz
+     - 1.57 MHz (ss_70)
+     - 1.34 MHz (ss_70)
    * - ota1.pm_deg
-     - 74.6°
-     - 60.1°
-     - 70.3° (sf_70)
-     - 57.3° (sf_70)
+     - 72.9°
+     - 56.7°
+     - 67.5° (sf_70)
+     - 53.7° (sf_70)
    * - ota1.vn_uvrms
-     - 4.22 uVrms
-     - 4.22 uVrms
-     - 4.75 uVrms (sf_70)
-     - 4.75 uVrms (sf_70)
+     - 3.93 uVrms
+     - 3.93 uVrms
+     - 4.42 uVrms (sf_70)
+     - 4.42 uVrms (sf_70)
    * - ota1.cin_ff
-     - 552 fF
-     - 673 fF
-     - 560 fF (ss_70)
-     - 680 fF (ss_70)
+     - 568 fF
+     - 693 fF
+     - 575 fF (ss_70)
+     - 700 fF (ss_70)
    * - ota1.branch_na, 90 samples
      - 
      - 
-     - 165.1 nA (ss_0)
-     - 166.9 nA (ss_0)
+     - 165.1 nA (ss_0), 12-unit tail
+     - 159.0 nA (ss_0)
    * - ota1.vocm_mv, 90 samples
      - 
      - 
-     - −20.6 mV (tt_27)
-     - −28.0 mV (tt_27)
+     - −20.6 mV (tt_27), 12-unit tail
+     - −29.2 mV (tt_27)
    * - ota2.gain_db
      - 103.9 dB
      - 103.9 dB
@@ -454,13 +458,17 @@ common mode within 0.05 mV.
      - −33.8 mV (tt_27)
      - −29.2 mV (tt_27)
 
-The extraction figures come from ``signoff sim signoff/bioamp.toml ota1 ota2`` with the amplifiers'
+The A1 rows are those of the 14-unit tail: ``signoff sim signoff/bioamp.toml ota1 --samples 0``
+on the extraction and with ``--schematic``, and the 90-sample figures on the extraction from
+``signoff run signoff/bioamp.toml``; the A1 sample figures on the schematic are still those of the
+12-unit tail, which was not run again. The A2 extraction figures come from
+``signoff sim signoff/bioamp.toml ota1 ota2`` with the amplifiers'
 layouts and nap_bias's schematic, at all eleven corners and over the 30 samples at tt_27, sf_70 and ss_0
 of the a1 and a2 rows, and the schematic figures from the same benches with ``--schematic``. The a1_gain
-row (72 dB) is met at every corner on the extraction, 99.41 dB at worst, and the new a2_loop_pm row
+row (72 dB) is met at every corner on the extraction, 99.69 dB at worst, and the new a2_loop_pm row
 (45°) at 70.3° at worst.
 
-The extraction adds capacitance to A1's inputs: Cin1 is 673 fF at tt_27 against 552 fF on the schematic,
+The extraction adds capacitance to A1's inputs. With the 12-unit tail Cin1 was 673 fF at tt_27 against 552 fF on the schematic (693 against 568 fF with 14 units),
 of which about 70 fF on each input is the pair's own wiring (nap_pair alone reads 71.5 fF on G1 and
 67.2 fF on G2). The low-pass relation of nap_bioamp uses Cin1, and with 673 fF it puts f_lp about 5 %
 lower than with the schematic's value, C3/(C3 + C4 + Cin1) falling from 0.71 to 0.67. The two inputs differ by
@@ -700,11 +708,13 @@ The pair of A1 is the quietest candidate that passes the substrate-current scree
 sigma, from the PDK's threshold mismatch of 12 mV um, is at most 0.85 mV. This leaves room under the
 1 mV row for a sigma estimated from 30 samples. The run that wrote doc/sizing.rst chose 100/4 um at
 0.669 uA per device, with 7.04 uVrms without the Req term. The only quieter pair under 0.85 mV,
-200/2 um at 6.67 uVrms, fails the screen. That current asks for a tail of 13 units of 100 nA, but
-the tail is a common-centroid group with an even unit count, so A1's tail is 12 units (1.20 uA). At
-that tail the sizing relation puts the low-pass corner at 4965 Hz at ss, 70 C, 1 % under the gm floor
-without its margin. The schematic of the block reads higher (doc/nap_bioamp.rst, section Sizing and
-schematic).
+200/2 um at 6.67 uVrms, fails the screen. That current asks for a tail of 13 units of 100 nA, and
+the tail is a common-centroid group with an even unit count, so A1's tail is 14 units (1.40 uA), the
+even count above the ratio. At that tail the sizing relation puts the low-pass corner at 5744 Hz at
+ss, 70 C. Until the block was laid out the tail was 12 units, the even count under the ratio, at
+which the relation read 4965 Hz; the extracted block adds about 180 fF to each output and 200 fF
+to each summing node, which the relation's load leaves out, and read f_lp under 5000 Hz at every
+70 C corner with that tail.
 
 A2 runs at a fifth of the A1 device current. Its noise reaches the input through
 (C1 + C2 + Cin2)·C4/(C2·C3), so its pair is the candidate with the least gate capacitance that passes
