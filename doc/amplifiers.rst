@@ -104,7 +104,7 @@ which carries two units), an NMOS cascode of 2/4 um, and a PMOS cascode load of 
 from the pair. The tail was 12 units and the sinks eight until the block was laid out: on the
 block's extraction f_lp read 4660 to 4811 Hz at the five 70 C corners with that tail, and 5110 to
 5405 Hz with 14 units and nine sinks (``signoff sim signoff/bioamp.toml ac``, doc/nap_bioamp.rst,
-section Post-layout). Each input inverts to the output it folds to (INP to
+section Layout, and the README). Each input inverts to the output it folds to (INP to
 OUTN), so the gain from INP − INN to OUTP − OUTN is positive.
 
 .. list-table:: Ports of nap_ota1

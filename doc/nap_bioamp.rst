@@ -154,11 +154,16 @@ the corners fell from 111.3 to 82.8 dB at worst with this element, and over the 
 Once nap_bias and nap_prbias were laid out, ``signoff run signoff/bioamp.toml`` read the ac bench's
 rows with the block's bias cells extracted, because the bench's own copy of the pseudo-resistor bias
 brings their extractions into its netlist ahead of the block's schematic copies, and ngspice keeps the
-first definition (signoff/pending, plan:bioamp:ac_bias_copy). The other benches read the block on its
+first definition (a plan row, plan:bioamp:ac_bias_copy, until the block was extracted whole). The other benches read the block on its
 schematics. In that run the gain is 45.35 to 45.58 dB, f_hp 3.75 to 11.72 Hz, f_lp at least 5781 Hz
 (tt_70) and req_agree 5.10 % at worst (ff_70). Over 30 samples at ff_0 f_hp reads 3.20 to 53.0 Hz,
 against 2.98 to 28.44 Hz with the schematics, and over 30 samples at ff_70 f_lp reads 5603 Hz and the
 supply 3.566 uA at worst.
+
+The figures above are those of the schematic before the block was laid out, with A1's 12-unit tail.
+The block's figures on its extraction, beside those of the schematic of the laid-out design (14-unit
+tail), stand in the README, section The front end on its extraction, and the layout in section
+Layout below.
 
 Mismatch at the low-pass corner's worst corner
 ----------------------------------------------
@@ -229,10 +234,11 @@ Step recovery and power-up
 --------------------------
 
 bench/step.sp starts from the operating point as the ac bench does. At 10 ms it raises INP by 50 mV
-and lowers INN by 50 mV with a 1 us edge, and it runs for 3000 ms after the step at every corner,
-three times the step_recovery row's limit. step.settle_ms is the time from the step until
+and lowers INN by 50 mV with a 1 us edge, and it runs for 1500 ms at every corner, half as long
+again as the step_recovery row's limit (3000 ms until the block ran on its extraction, where 41 runs
+of 3 s took 16 CPU minutes; the figures below that quote 3000 ms are from those runs). step.settle_ms is the time from the step until
 OUTP − OUTN stays within 10 mV of its value at the step. The bench finds the last point outside the
-window and interpolates linearly to the next one. A run that ends outside the window reads 3000 ms,
+window and interpolates linearly to the next one. A run that ends outside the window reads the bench's length,
 and so does an output that never leaves the window, because no recovery was seen. The bench also
 prints OUTP − OUTN before the step (pre_mv), at the end (end_mv) and at its largest excursion
 (peak_mv).
@@ -240,7 +246,8 @@ prints OUTP − OUTN before the step (pre_mv), at the end (end_mv) and at its la
 bench/powerup.sp first finds the block's operating point as the ac bench does, with every source at its
 DC value, and reads the gain at 1 kHz (ac_gain_db). It keeps the operating-point values of OUTP − OUTN
 and of the summing nodes XP, XN, YP and YN. It then ramps VDD and IBIAS linearly from zero in 1 ms, with
-VCM at VDD/2 and both inputs at VCM, from every node at zero, and runs for 3000 ms. Over the run's last
+VCM at VDD/2 and both inputs at VCM, from every node at zero, and runs for 1500 ms (3000 ms until the
+block ran on its extraction, for the same reason as the step bench). Over the run's last
 20 ms a differential tone of 100 uV at 1 kHz is applied, and a pulse source puts a breakpoint every
 25 us so that the tone is sampled at 40 points a cycle.
 
@@ -531,3 +538,96 @@ schematic's noise at ss, 70 C is 6.75 uVrms (noise.vn_circuit_uvrms) against the
 7.04 uVrms. The 4 % between them was not traced further. The supply current is higher mainly by the
 common-mode pairs' tails (0.6 uA in all), A1's 200 nA branches against the sizing's 67 nA, and the
 bias network's branches for the cascode and sink gates.
+
+Layout
+------
+
+layout/bioamp.tcl draws nap_bioamp whole as one cell (``nap::bioamp``). It builds every cell under it
+in the same Magic session with their own generators, places them, and wires them in the top cell. The
+cells are stacked on the block's vertical axis, each centred on it, from the bottom: nap_prbias,
+nap_bias, A1 (nap_ota1) with its input pair at its centre, the channel of the X summing nets with
+the Req pair (nap_pseudores), nap_caparray turned by 180° so that its summing tracks face A1's
+inputs, the channel of the Y summing nets with the pair across C2, and A2 (nap_ota2) upside down so
+that its inputs face that channel. The P and N halves are mirror images about the axis, and a
+substrate ring surrounds the block. The outline is 284.0 × 761.9 um, 216376 um², which misses the
+60000 um² stretch row; A1 alone takes 41752 um².
+
+.. list-table:: Layers of the top cell's wiring
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Layer
+     - Carries
+   * - metal 1
+     - rings only
+   * - metal 2
+     - driven and bias nets across the two channels, and each driven net where it passes under a shield
+   * - metal 3
+     - driven and bias nets along the flanks, and the VSS shields under the summing nets
+   * - metal 4
+     - the summing nets over their metal 3 VSS shields, and the feeds from each cell's port columns to
+       the bias buses
+   * - metal 5
+     - the summing nets' exits from the array's tracks, over metal 4 VSS patches
+
+The summing nets leave the array at its sides on the outer ends of its upper metal 5 tracks (XP and
+YP on the right, XN and YN on the left), drop to metal 4 on the flanks, and run to A1's and A2's
+inputs and to the pseudo-resistor pairs as mirror images, over a 3.6 um VSS shield everywhere except
+at the vias. A driven net crosses a summing net only under its shield. X and Y cross once on each
+side, where Y's metal 5 exit passes over X's metal 4 run: the extraction reads 0.69 fF between XP and
+YP and 0.64 fF between XN and YN. The array's outputs are tapped from its joins at its far edge, so
+OUTP and OUTN reach it along a driven lane on each flank. The bias buses run on metal 3 outside the
+left flank (RP and RN on the right) and enter each cell on metal 4 over it. The nets that the benches
+nodeset (XP, XN, YP, YN, V2P, V2N) are labelled in the top cell, OUTP and OUTN are ports.
+
+A1's input pair gives its G1 terminal (on XN) about 4 fF more than G2 (on XP), 72.5 against
+68.6 fF in A1's own extraction. On the block's first extraction that left XN 3.9 fF over XP and the
+CMRR at 55.3 dB at every corner, against 82.8 dB on the schematic: the input common mode reaches the
+summing nodes through C3, and the unequal nodes turn it into a differential signal that the gain
+C3/(C4 C1/C2) carries to the outputs, CMRR ≈ C3/(0.7 ΔC). XP's run is therefore widened to 2 um over
+its shield for 36 um beside its tooth to A1 (parameter trim). On the extraction that brings XP to
+289.2 fF against 289.3 fF on XN and the CMRR to 71.3 dB at worst (fs_70).
+
+Two further changes came from the first extraction. The metal 2 line of OUTP in the X channel ran
+beside RP, the pseudo-resistors' high-impedance gate bias, and coupled 2.3 fF into it; the lines are
+now ordered so that VSS lies between the output and the bias, which leaves 0.24 fF. The array's joins
+put OUTP beside V2P; they are now ordered V2N, V2P, INP, INN, OUTP, OUTN, so that no output runs beside
+an A2 output (layout/caparray.tcl). The outputs still couple 16.5 fF into the A2 outputs through the
+array's rows, where C1 and C2 units lie side by side.
+
+The caps bench's figures that matter inside the block, read on the block's extraction with
+bench/netcaps.py, which sums the extraction's capacitors between nets (the MIM units are devices and
+are not counted). On the array's own extraction the script reads the same couplings as the caps
+bench's AC run at tt_27 (0.01725 fF from each output to each X net, and 0.033 fF between XP and XN).
+
+.. list-table:: Summing nets: the array alone and inside the block (parasitic capacitance)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - nap_caparray
+     - nap_bioamp
+   * - XP, XN
+     - 170.2, 170.2 fF
+     - 289.2, 289.3 fF
+   * - XP − XN
+     - 0.033 fF
+     - 0.064 fF
+   * - YP, YN
+     - 154.5, 154.6 fF
+     - 237.2, 237.1 fF
+   * - YP − YN
+     - 0.036 fF
+     - 0.15 fF
+   * - OUTP to XP, OUTN to XN, which adds to Cf
+     - 0.017 fF
+     - 0.134 fF
+   * - OUTP to XN, OUTN to XP
+     - 0.017 fF
+     - 0.017 fF
+
+The block's figures come from the capacitance extraction of the CMRR run
+(``signoff sim signoff/bioamp.toml cmrr --samples 0``) and the array's from
+``signoff extract signoff/primitives.toml nap_caparray``. The extra output coupling of 0.12 fF adds to
+the element's own 0.31 to 0.36 fF that the ac bench reads (ac.cf_ff), 0.44 to 0.49 fF in all against
+the architecture's 0.5 fF.

@@ -798,7 +798,7 @@ proc sizing::report {table} {
     # whose count must be even. It draws 14 units, the even count above the
     # ratio: the laid-out block adds about 180 fF to each output and 200 fF to
     # each summing node, which the load above leaves out (doc/nap_bioamp.rst,
-    # Post-layout).
+    # Layout).
     set drawn [sizing::candidate $w $l [dict get $devices "$w,$l"] [expr {$tail_units * $ibias / 2.0}]]
     if {![dict get $drawn feasible]} {
         error [format "the drawn tail of %d units lies outside the table of %g/%g um" $tail_units $w $l]

@@ -14,12 +14,42 @@ Every cell is drawn by a Tcl procedure from a parameter dict, in the style of th
 | nap_mirror, nap_mirror_n | layout/mirror.tcl | netlist/nap_mirror.spice, netlist/nap_mirror_n.spice | drc, lvs, pex and their ratio rows pass | doc/primitives.rst |
 | nap_pseudores | layout/pseudores.tcl | netlist/nap_pseudores.spice, typed out by netlist/pseudores.tcl | drc, lvs, pex and its rows at every corner pass on the extraction, biased by the extracted nap_bias and nap_prbias; the row at 0.25 V across is missed in 4 of 30 mismatch samples at ff_0 (signoff/pending) | doc/primitives.rst, doc/pseudores_study.rst |
 | nap_prbias | layout/bias.tcl | netlist/nap_prbias.spice, typed out by netlist/pseudores.tcl | the pseudo-resistors' bias chain, 100 nA down to 10 pA a unit; drc, lvs and pex pass | doc/primitives.rst, doc/amplifiers.rst |
-| nap_ota1, nap_ota2 | layout/ota.tcl | netlist/nap_ota1.spice, netlist/nap_ota2.spice | drc, lvs and pex pass; the ota benches run on the extraction (capacitance) at every corner and over their samples | doc/amplifiers.rst |
+| nap_ota1, nap_ota2 | layout/ota.tcl | netlist/nap_ota1.spice, netlist/nap_ota2.spice | drc, lvs and pex pass; the ota benches run on the extraction (capacitance) at every corner and over their samples; A1's tail is 14 units since the block was laid out | doc/amplifiers.rst |
 | nap_bias | layout/bias.tcl | netlist/nap_bias.spice | drc, lvs and pex pass; held to its benches at every corner | doc/amplifiers.rst |
-| nap_bioamp | | netlist/nap_bioamp.spice | schematic held to the ac, noise, cmrr, psrr, loop, step and power-up benches at every corner, and over 30 mismatch samples where a row asks; power_up, power_up_mc and step_recovery_mc are missed (signoff/pending); no layout yet | doc/nap_bioamp.rst |
+| nap_bioamp | layout/bioamp.tcl | netlist/nap_bioamp.spice | laid out whole from its cells' generators; drc, lvs and pex pass, and every row runs on its extraction (capacitance) at every corner and over its samples; f_lp_mc (2 of 30 samples) and step_recovery_mc (24 of 30) are missed (signoff/pending) | doc/nap_bioamp.rst |
 | nap_pump | | | not built yet | |
 
 What is not built or not met yet is listed in signoff/pending, one row each with its reason. The list is printed at the end of every sign-off run.
+
+## The front end on its extraction
+
+Every row of signoff/bioamp.toml runs on the block's extraction with capacitance (plan:bioamp:block_rc says why not resistance). The extraction column comes from ``signoff run signoff/bioamp.toml`` of the committed design, and the schematic column from ``signoff sim signoff/bioamp.toml ac noise cmrr psrr loop step powerup --schematic`` of the same design; both read every corner and the samples that each row asks for. A sampled row gives its worst sample.
+
+| Row | Limit | Schematic, tt_27 | Extraction, tt_27 | Schematic, worst | Extraction, worst |
+|---|---|---|---|---|---|
+| gain | 44 to 48 dB | 45.61 dB | 45.60 dB | 45.38 dB (ff_70) | 45.51 dB (sf_70) |
+| f_hp | ≤ 100 Hz | 5.22 Hz | 5.18 Hz | 11.77 Hz (ff_0) | 11.79 Hz (ff_0) |
+| f_lp | ≥ 5000 Hz | 7335 Hz | 5927 Hz | 6696 Hz (tt_70) | 5236 Hz (ff_70) |
+| noise | ≤ 10 uVrms | 6.42 uVrms | 6.83 uVrms | 8.01 uVrms (ff_70) | 8.47 uVrms (ff_70) |
+| supply | ≤ 4 uA | 3.605 uA | 3.606 uA | 3.608 uA (ff_70) | 3.609 uA (ff_70) |
+| cmrr | ≥ 60 dB | 120 dB (the bench's cap) | 72.6 dB | 84.3 dB (ss_70) | 71.3 dB (fs_70) |
+| polarity | −30 to 30° | −7.5° | −9.2° | −8.4° (sf_70) | −10.1° (tt_70) |
+| loop_pm | ≥ 45° | 76.3° | 73.1° | 74.96° (sf_0) | 67.5° (ss_0) |
+| step_recovery | ≤ 1000 ms | 121.7 ms | 29.8 ms | 132.3 ms (ss_70) | 101.1 ms (fs_70) |
+| power_up | ≤ 1000 ms | 1500 ms, missed | 14.0 ms | 1500 ms at every corner, missed | 95.5 ms (ss_0) |
+| req_agree | −10 to 10 % | 1.34 % | 8.35 % | 4.34 % (ff_70) | 9.35 % (ff_70) |
+| a2_loop_pm | ≥ 45° | | 70.7° | | 70.3° (fs_70) |
+| f_hp_mc, 30 samples at ff_0 | ≤ 100 Hz | | | 28.95 Hz | 46.26 Hz |
+| f_lp_mc, 30 samples at ff_70 | ≥ 5000 Hz | | | 6285 Hz | 4878 Hz, missed in 2 |
+| supply_mc, 30 samples at ff_70 | ≤ 4 uA | | | 3.754 uA | 3.801 uA |
+| cmrr_mc, 30 samples at tt_27 | ≥ 60 dB | | | 74.6 dB | 67.0 dB |
+| step_recovery_mc, 30 samples at ss_70 | ≤ 1000 ms | | | 1500 ms, missed | 1500 ms, missed in 24 |
+| power_up_mc, 30 samples at tt_27 | ≤ 1000 ms | | | 1500 ms, missed | 206.9 ms |
+| nef (stretch) | ≤ 5 | 4.70 | 5.00 | 5.57 (ff_0) | 5.87 (ff_0) |
+| psrr_mc (stretch), 30 samples at tt_27 | ≥ 50 dB | | | 82.4 dB | 59.0 dB |
+| area (stretch) | ≤ 60000 um² | | 216376 um² | | |
+
+The extraction lowers f_lp by about a fifth: the layout adds about 180 fF on each output and 200 fF on each summing node, and A1's own wiring 125 fF on each input. A1's tail went from 12 to 14 units for it (doc/amplifiers.rst). Power-up is met on the extraction and missed on the schematic: after the ramp the summing nodes' common mode sits where the capacitive division of the ramp leaves it, and on the extraction the division, with the parasitic capacitance to VDD, VSS and the inputs, lands within 10 mV of the operating point, where the schematic's lands 100 to 200 mV off and settles only through the pseudo-resistors in seconds (doc/pseudores_study.rst, Power-up); no design change made that happen. doc/nap_bioamp.rst, section Layout, gives the summing nets' capacitances on the block beside the array's own.
 
 ## Documents
 
@@ -29,7 +59,7 @@ The design notes of each cell and the project's reports are kept under doc/ as r
 |---|---|
 | doc/primitives.rst | The layout, ports, parameters and bench figures of each primitive, and what the layout checks test. |
 | doc/amplifiers.rst | The bias network and the two amplifiers with their bench figures and saturation margins, and how `make sizing` picks the input pairs. |
-| doc/nap_bioamp.rst | The front end, its benches, and its figures at every corner and over mismatch. |
+| doc/nap_bioamp.rst | The front end, its benches, its layout, and its figures at every corner and over mismatch on the schematic and on the extraction. |
 | doc/sizing.rst | The sizing report, which `make sizing` generates and which must never be edited by hand. |
 | doc/crossings.rst | The front end's ac bench at the crossings of the specification's ranges, generated by `make crossings`. |
 | doc/design_review.rst | The findings of the design reviews, each with its fix and the test or run that covers it. |
