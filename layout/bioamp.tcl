@@ -101,6 +101,18 @@ proc nap::bioamp_stack {x y a b} {
     }
 }
 
+# From a metal 3 run at x, along a metal 2 line at height y, up to a terminal of
+# a pseudo-resistor pair
+proc nap::bioamp_to_pair {top t terminal x y} {
+    set w [nap::i 0.5]
+    nap::bioamp_via via2 $x $y
+    lassign [nap::bioamp_label $top nap_pseudores $t $terminal] ax ay
+    nap::bioamp_wire metal2 $x $y $ax $y $w
+    nap::bioamp_via via2 $ax $y
+    nap::bioamp_wire metal3 $ax $y $ax $ay $w
+    nap::bioamp_stack $ax $ay 1 3
+}
+
 # Name a net of the top cell, with a label that is no port
 proc nap::bioamp_name {name layer x y} {
     box values [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
@@ -356,12 +368,7 @@ proc nap::bioamp {cell params} {
         nap::bioamp_wire metal2 $stub_x [dict get $yline OUT] $sd [dict get $yline OUT] $w2
         nap::bioamp_via via2 $sd [dict get $yline OUT]
         nap::bioamp_riser $sd $oy2 [dict get $yline OUT] [list [list [expr {$y_xh - $sh}] [expr {$y_xh + $sh}]]]
-        nap::bioamp_via via2 $sd [dict get $xline OUT]
-        lassign [nap::bioamp_label $cell nap_pseudores $t_req A$p] ax ay
-        nap::bioamp_wire metal2 $sd [dict get $xline OUT] $ax [dict get $xline OUT] $w2
-        nap::bioamp_via via2 $ax [dict get $xline OUT]
-        nap::bioamp_wire metal3 $ax [dict get $xline OUT] $ax $ay $w3
-        nap::bioamp_stack $ax $ay 1 3
+        nap::bioamp_to_pair $cell $t_req A$p $sd [dict get $xline OUT]
         box values [expr {$sd - 40}] [expr {$oy2 + 200}] [expr {$sd + 40}] [expr {$oy2 + 280}]
         set out_box($p) [box values]
 
@@ -375,12 +382,7 @@ proc nap::bioamp {cell params} {
         set vjoin [nap::bioamp_join $cell $t_cap V2$p]
         nap::bioamp_via via2 $vx $vjoin
         nap::bioamp_riser $vx $vjoin $v_via [list [list [expr {$y_yh - $sh}] [expr {$y_yh + $sh}]]]
-        nap::bioamp_via via2 $vx [dict get $yline V2]
-        lassign [nap::bioamp_label $cell nap_pseudores $t_rc2 A$p] ax2 ay2
-        nap::bioamp_wire metal2 $vx [dict get $yline V2] $ax2 [dict get $yline V2] $w2
-        nap::bioamp_via via2 $ax2 [dict get $yline V2]
-        nap::bioamp_wire metal3 $ax2 [dict get $yline V2] $ax2 $ay2 $w3
-        nap::bioamp_stack $ax2 $ay2 1 3
+        nap::bioamp_to_pair $cell $t_rc2 A$p $vx [dict get $yline V2]
         nap::bioamp_name V2$p metal3 $vx [expr {$cap_top + 240}]
 
         # The block's inputs: INP drives the array's INN terminal and INN its INP

@@ -340,6 +340,32 @@ proc nap::ota_label {cell name dx dy} {
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
+# Draw the port columns from their spans, VSS down to the outer ring, and the
+# outer substrate ring; record each port column and return the port boxes
+proc nap::ota_columns {cell spans columns ring outer_x1 outer_x2 outer_y2} {
+    dict set spans VSS [concat [dict get $spans VSS] [expr {$ring / 2 - 48}]]
+    set port_boxes [dict create]
+    dict for {net ys} $spans {
+        set ys [lsort -integer $ys]
+        if {[lindex $ys end] - [lindex $ys 0] < [nap::i 1.0]} {
+            lappend ys [expr {[lindex $ys 0] + [nap::i 1.0]}]
+        }
+        foreach cx [dict get $columns $net] {
+            nap::paint metal3 [expr {$cx - 40}] [lindex $ys 0] [expr {$cx + 40}] [lindex $ys end]
+        }
+        set cx [lindex [dict get $columns $net] 0]
+        dict set port_boxes $net [list [expr {$cx - 40}] [expr {[lindex $ys end] - 80}] [expr {$cx + 40}] [lindex $ys end]]
+        set nap::columns($cell,$net) [list $cx [lindex $ys 0] [lindex $ys end]]
+    }
+    foreach cx [dict get $columns VSS] {
+        nap::ota_via2 $cx [expr {$ring / 2}]
+        nap::ota_via1 $cx [expr {$ring / 2}]
+    }
+
+    nap::tap_ring p $outer_x1 0 $outer_x2 $outer_y2 $ring 1
+    return $port_boxes
+}
+
 # Draw the amplifier from its parameters
 proc nap::ota {cell params} {
     set params [nap::ota_params $cell $params]
@@ -567,28 +593,8 @@ proc nap::ota {cell params} {
         }
     }
 
-    # Draw the columns, VSS down to the outer ring
-    dict set spans VSS [concat [dict get $spans VSS] [expr {$ring / 2 - 48}]]
-    set port_boxes [dict create]
-    dict for {net ys} $spans {
-        set ys [lsort -integer $ys]
-        if {[lindex $ys end] - [lindex $ys 0] < [nap::i 1.0]} {
-            lappend ys [expr {[lindex $ys 0] + [nap::i 1.0]}]
-        }
-        foreach cx [dict get $columns $net] {
-            nap::paint metal3 [expr {$cx - 40}] [lindex $ys 0] [expr {$cx + 40}] [lindex $ys end]
-        }
-        set cx [lindex [dict get $columns $net] 0]
-        dict set port_boxes $net [list [expr {$cx - 40}] [expr {[lindex $ys end] - 80}] [expr {$cx + 40}] [lindex $ys end]]
-        set nap::columns($cell,$net) [list $cx [lindex $ys 0] [lindex $ys end]]
-    }
-    foreach cx [dict get $columns VSS] {
-        nap::ota_via2 $cx [expr {$ring / 2}]
-        nap::ota_via1 $cx [expr {$ring / 2}]
-    }
-
-    # Surround the amplifier with a substrate ring
-    nap::tap_ring p $outer_x1 0 $outer_x2 $outer_y2 $ring 1
+    # Draw the columns and surround the amplifier with a substrate ring
+    set port_boxes [nap::ota_columns $cell $spans $columns $ring $outer_x1 $outer_x2 $outer_y2]
 
     # Label the ports
     foreach {net x1 y1 x2 y2} $exits {
