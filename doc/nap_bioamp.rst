@@ -631,3 +631,11 @@ The block's figures come from the capacitance extraction of the CMRR run
 ``signoff extract signoff/primitives.toml nap_caparray``. The extra output coupling of 0.12 fF adds to
 the element's own 0.31 to 0.36 fF that the ac bench reads (ac.cf_ff), 0.44 to 0.49 fF in all against
 the architecture's 0.5 fF.
+
+On the extraction req_agree reads 7.7 to 9.3 % (ff_70), against 1.3 to 4.3 % on the schematic. The ac
+bench infers Req with the drawn feedback, 0.16 unit + Cf, 8.33 fF at tt_27. On the extraction the
+array's C1, C4 and C2 read 106.1, 106.2 and 1327 fF (caps bench, tt_27), which makes C1·C4/C2 8.49 fF
+against the drawn 8.0 fF, and the block adds 0.12 fF from each output to its summing node; with
+those the feedback is about 8.94 fF, 7.3 % over the bench's, which accounts for most of the
+difference. The row still holds; a bench that read the feedback from the extraction would read it
+nearer zero, and none was written.
