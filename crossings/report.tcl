@@ -19,21 +19,33 @@ if {[llength $corners] == 0} {
 
 # Read the rows of one crossing from its signoff sim output
 # A row that signoff could not measure, or a line that starts like a row but
-# does not parse, stops the report, because the crossing was not read.
+# does not parse, stops the report, because the crossing was not read. On the
+# schematic each row names its netlist; on the extraction only the closing line
+# does.
 proc read_rows {path corner} {
     if {[catch {open $path} channel]} {
         fail "can't read $path"
     }
     set text [read $channel]
     close $channel
+    set closing ""
+    if {[regexp -line {^Not a sign-off\. Extracted netlists;} $text]} {
+        set closing extraction
+    }
     set rows [dict create]
     foreach line [split $text \n] {
         if {![string match "row *" $line]} {
             continue
         }
-        set pattern {^row (\w+), (met|missed) on the (\w+): ([-+0-9.eE]+) ?(\S*) \((.+)\) at (\S+)$}
+        set pattern {^row (\w+), (met|missed)(?: on the (\w+))?: ([-+0-9.eE]+) ?(\S*) \((.+)\) at (\S+)$}
         if {![regexp $pattern $line -> name status netlist value unit limit where]} {
             fail "$path: can't read '$line'"
+        }
+        if {$netlist eq ""} {
+            set netlist $closing
+        }
+        if {$netlist eq ""} {
+            fail "$path: row $name names no netlist, and the run did not say that it read the extraction"
         }
         if {![string is double -strict $value]} {
             fail "$path: '$value' is not a number"
@@ -69,8 +81,10 @@ foreach corner $corners {
     dict set results $corner $rows
 }
 
-# Give each row its limit and unit, which must agree over the crossings
+# Give each row its limit and unit, which must agree over the crossings, as
+# must the netlist of every row
 set limits [dict create]
+set netlist ""
 foreach name $names {
     foreach corner $corners {
         set rows [dict get $results $corner]
@@ -78,6 +92,11 @@ foreach name $names {
             fail "row $name is missing at $corner"
         }
         set row [dict get $rows $name]
+        if {$netlist eq ""} {
+            set netlist [dict get $row netlist]
+        } elseif {[dict get $row netlist] ne $netlist} {
+            fail "row $name at $corner is read on the [dict get $row netlist], the others on the $netlist"
+        }
         set key [list [dict get $row limit] [dict get $row unit]]
         if {[dict exists $limits $name] && [dict get $limits $name] ne $key} {
             fail "row $name has different limits or units over the crossings"
@@ -94,7 +113,7 @@ lappend lines ""
 lappend lines "The front end's specification holds at corners that pair each process with one supply and one"
 lappend lines "set of passives. The crossings below take the other pairings that the ranges allow. Each"
 lappend lines "column comes from ``signoff sim crossings/bioamp_crossings.toml ac --corner NAME`` on the"
-lappend lines "[dict get [dict get [dict get $results [lindex $corners 0]] gain] netlist], and each row is judged by its limit in the locked specification."
+lappend lines "$netlist, and each row is judged by the limit that the configuration gives it."
 set misses {}
 foreach corner $corners {
     dict for {name row} [dict get $results $corner] {

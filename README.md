@@ -77,7 +77,7 @@ Two commands do all the set-up on a fresh machine.
     make signoff    # builds every layout and netlist from source, runs every sign-off configuration, prints signoff/pending
     make test       # the project's own tests
 
-`make crossings` runs outside CI. It takes the front end's ac bench to the three crossings of the ranges that no corner of the specification holds (ss at 0 C and 3.0 V with low passives, ff at 70 C and 3.0 V with high and with low passives), through crossings/bioamp_crossings.toml, and writes doc/crossings.rst with crossings/report.tcl. tests/fixtures/crossings holds the outputs of the run that wrote the committed report.
+`make crossings` runs outside CI. It takes the front end's ac bench on the block's extraction to the three crossings of the ranges that no corner of the specification holds (ss at 0 C and 3.0 V with low passives, ff at 70 C and 3.0 V with high and with low passives), through crossings/bioamp_crossings.toml, and writes doc/crossings.rst with crossings/report.tcl. The three runs take about 100 s on one core. tests/fixtures/crossings holds the outputs of the run that wrote the committed report, and tests/fixtures/crossings_schematic those of the earlier run on the schematic, whose rows each name their netlist.
 
 `make` alone builds every GDS under build/gds/ from layout/*.tcl, with Magic in batch and the PDK's magicrc. Each cell builds in its own folder under build/run/, so `make -j` is safe. `make check` runs the layout checks on the built cells (doc/primitives.rst, section Layout checks). Each check exits 0 on a pass, 1 on a failure and 2 when its input can't be read.
 
