@@ -4,7 +4,10 @@ Power-up of nap_bioamp
 * The run lasts 1.5 s, half as long again as the rows' 1000 ms, so that a
 * start that misses a row reads the bench's length. It was 3 s until the
 * block ran on its extraction, where 41 runs of 3 s took 31 CPU minutes.
-.param ramp=1m run_length=1.5 tone_length=20m tone_hz=1k tone_amp=100u window=10m
+* The tone lasts 10 ms, 5 cycles to settle and 5 to read. Its 20 ms took 3564
+* of the 5242 points and most of the 33 s of the run at tt_27 on the extraction;
+* 10 ms takes 24 s there, and the tone's gain moved by 0.0001 dB.
+.param ramp=1m run_length=1.5 tone_length=10m tone_hz=1k tone_amp=100u window=10m
 .param tone_at={run_length - tone_length}
 .csparam run_length={run_length}
 .csparam tone_at={tone_at}
@@ -24,7 +27,7 @@ XDUT inp inn outp outn vcm ibias vdd 0 nap_bioamp
 CLOADP outp 0 1p
 CLOADN outn 0 1p
 
-* Differential test tone about VCM over the run's last 20 ms
+* Differential test tone about VCM over the run's last 10 ms
 VIN drive 0 dc 0 ac 1 sin(0 {tone_amp} {tone_hz} {tone_at})
 EINP inp vcm drive 0 0.5
 EINN inn vcm drive 0 -0.5
@@ -129,7 +132,7 @@ foreach trace xn yp yn
   end
 end
 
-* Read the tone's amplitude at the output over its last 15 cycles
+* Read the tone's amplitude at the output over its last 5 cycles
 * The output is projected on the tone's sine and cosine, each integrated over
 * whole cycles, which rejects the output's constant and slow parts.
 let omega = 2 * pi * tone_hz

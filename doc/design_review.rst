@@ -6,6 +6,8 @@ The design review of the plan found nine cases where the plan, followed as writt
 pass a broken one, or overrun its limits. Each fix is now part of the architecture, and no limit was changed.
 The table gives every case in the project's terms, with its severity, the fix, and the test or run that covers it.
 Where that test or run is not built yet, the table names what is planned, so you can see which findings are still open.
+The table Findings 1 to 23 at the end gives every numbered finding with the test or run that answers it now, or
+the row of signoff/pending that still holds it.
 
 .. list-table:: Findings of the design review of the plan
    :header-rows: 1
@@ -31,7 +33,8 @@ Where that test or run is not built yet, the table names what is planned, so you
        on V2P alone peaks at −0.11 dB on the negative loop and reads 168.6° of margin on the positive one,
        the two failures of this finding. ``signoff sim signoff/bioamp.toml loop`` meets the ``loop_pm`` row
        on the schematic at every corner, 75.0° at worst (sf_0), and ``ac`` meets ``polarity`` (−9.9° at
-       worst). The rows on the extracted block are not built yet.
+       worst). On the block's extraction (``signoff run signoff/bioamp.toml``) ``loop_pm`` reads 67.5° at
+       worst (ss_0) and ``polarity`` −10.1° (tt_70).
    * - 2
      - Sizing gm1 to the low-pass relation of Zhao et al., "A Low-Noise Integrated Bioamplifier with Active DC
        Offset Suppression", Section II, leaves out the noise gain (C3 + C4 + Cin1)/C3. The block then lands at
@@ -47,8 +50,9 @@ Where that test or run is not built yet, the table names what is planned, so you
        24526 Hz, the bench within 1 % of both, and the paper's relation 36799 Hz, which the test holds to be
        over 1.4 times too high. ``signoff sim signoff/bioamp.toml ac`` meets the ``f_lp`` row on the
        schematic at every corner, 5819 Hz at worst (ff_70), where the corrected relation with the block's own
-       gm1 gives 5812 Hz (doc/nap_bioamp.rst, section Sizing and schematic). The row on the extracted block
-       is not built yet.
+       gm1 gives 5812 Hz (doc/nap_bioamp.rst, section Sizing and schematic). On the block's extraction
+       the row reads 5236 Hz at worst (ff_70) (``signoff run signoff/bioamp.toml``), and
+       ``f_lp_mc`` misses in 2 of 30 samples there (``bioamp:spec:f_lp_mc`` in signoff/pending).
    * - 3
      - Two diode-connected pfet_g5v0d10v5 of W/L = 1/4 in series put 2.5 to 3.1 fF across the pseudo-resistor.
        This adds to the 8.5 fF of C1·C4/C2 and pulls the gain to 43.2 to 43.8 dB at every corner,
@@ -61,7 +65,8 @@ Where that test or run is not built yet, the table names what is planned, so you
        0.39 fF over the eleven corners (``signoff run signoff/primitives.toml``). ``signoff sim
        signoff/bioamp.toml ac`` reads the block's schematic at 45.35 to 45.45 dB over the corners and 45.31
        to 45.44 dB over 30 samples, against 45.49 dB in the sizing report at Cf = 0.5 fF. The ``gain`` row on
-       the extracted block is not built yet.
+       the block's extraction reads 45.51 to 45.60 dB, and the ``c1_four_units`` fault (C1 drawn as four
+       units) takes it to 39.78 dB, which the row catches (``signoff run signoff/bioamp.toml``).
    * - 4
      - With drawn junction areas the pseudo-resistor reads 900 to 2000 Tohm at 27 C and below, which puts fH at
        0.007 to 0.016 Hz. A sweep from 0.1 Hz finds no corner and fails a sound design at six corners.
@@ -80,8 +85,9 @@ Where that test or run is not built yet, the table names what is planned, so you
        converges only from 1e-14 S, which holds the element near 200 Tohm, so the schematic's cold corners
        (0.08 to 0.12 Hz) are gmin's, against about 0.03 Hz for the element alone at tt, 27 C
        (doc/nap_bioamp.rst, section Operating point and gmin). ``signoff sim signoff/bioamp.toml ac`` meets
-       the ``f_hp`` row on the schematic at every corner, 8.48 Hz at worst (fs_70). The step bench is not
-       built yet.
+       the ``f_hp`` row on the schematic at every corner, 8.48 Hz at worst (fs_70). With the biased element
+       and gmin at 1e-18 S, the block's extraction reads f_hp 3.8 to 11.8 Hz and the step recovery 101.1 ms
+       at worst (fs_70) (``signoff run signoff/bioamp.toml``).
    * - 5
      - The kit's junctions carry no noise, so at fs, 70 C the element across 1.6 pF gives 0.6 uVrms in .noise
        against 53 uVrms for an equal resistor. An Req at the row's floor would add about 14 uVrms that the
@@ -106,8 +112,9 @@ Where that test or run is not built yet, the table names what is planned, so you
        (``doc/sizing.rst``). On a copy of the block's schematic with every pair unit at a quarter of its
        width, ``signoff sim signoff/bioamp.toml noise`` read 8.50 uVrms at fs_70 against 7.96 uVrms for the
        design, and 7.59 against 6.83 uVrms at ss_70, so the row still passes. The fault entry in
-       ``tests/faults/``, run in CI and expected to be missed with its line in ``signoff/pending``, needs
-       the laid-out block and is not built yet.
+       ``tests/faults/`` (quarter_width_pair) runs in CI on the block's extraction and reads 8.96 uVrms at
+       worst (ff_70) against 8.47 uVrms for the design, so it is missed as expected and stands in
+       ``signoff/pending`` (``bioamp:faults:quarter_width_pair``).
    * - 7
      - At tt, 27 C and 3.3 V the first clock edge lifts one flying node to about 5.6 V while the other sits near
        −0.6 V. About 6.2 V then lies across a cross-coupled gate, over the 5.5 V row.
@@ -372,8 +379,9 @@ These cases were found while A1, A2 and their bias were drawn as schematics and 
        the summing nodes, A2's outputs and the block's outputs at VDD/2 by .nodeset and search with gmin
        stepping. The layout must label those eight nets.
      - No test holds the choice. The gmin floor and the source-stepping reading are written down in
-       doc/nap_bioamp.rst (section Operating point and gmin), and the step and power-up benches, which
-       settle the nodes in time, are not built yet.
+       doc/nap_bioamp.rst (section Operating point and gmin). The configuration now sets gmin to 1e-18 S
+       (finding 23), and the step and power-up benches, which settle the nodes in time, meet their rows at
+       every corner on the block's extraction (101.1 and 95.5 ms at worst).
    * - Read at the C2 plates with the signal loop closed, A2's loop gives no usable margin, because the
        circuit left behind is not stable by itself. The behavioural block of the loop tests read −57° with
        every closed-loop pole in the left half-plane, and on the schematic the phase stepped by 110 to 136°
@@ -418,8 +426,10 @@ short runs of the project's own benches on copies. The findings are numbered as 
        to 106.3 dB. ``tests/test_ota_benches.py`` holds the branch reading to the hand values of cases with
        ideal sources of known difference (200, 150 and 35 nA, the lesser side in both places), the
        common-mode figure with OUTP and with OUTN farther from VCM, and refuses a netlist without a cascode.
-       ``tests/test_bench_tools.py`` reads split nets and refuses garbled and missing inputs. The rows on the
-       extracted amplifiers are not built yet.
+       ``tests/test_bench_tools.py`` reads split nets and refuses garbled and missing inputs. On the
+       amplifiers' extractions, with A1's 14-unit tail, A1's branch reads 159.0 to 244.8 nA and its output
+       common mode −29.2 to +19.2 mV, A2's 40.7 to 61.9 nA and −24.3 to +16.4 mV
+       (``signoff run signoff/bioamp.toml``).
    * - 18
      - Over 300 samples at ff, 70 C the ac bench read f_lp from 4998 to 6998 Hz (sigma 345 Hz), and sample
        48 read 4998.3 Hz, under the 5 kHz row. The supply current over the same draw ran from 2.88 to
@@ -428,8 +438,9 @@ short runs of the project's own benches on copies. The findings are numbered as 
        supply_mc hold both figures over 30 samples at ff_70.
      - ``signoff sim signoff/bioamp.toml ac --corner ff_70 --samples 300`` on the new schematic: f_lp 5420.9
        to 6168.5 Hz (sigma 142 Hz, least in sample 292) and supply 3.10 to 3.52 uA, every sample within both
-       rows. ``signoff run signoff/bioamp.toml``: f_lp_mc 5536 Hz and supply_mc 3.46 uA at worst. The rows
-       on the extracted block are not built yet.
+       rows. ``signoff run signoff/bioamp.toml``: f_lp_mc 5536 Hz and supply_mc 3.46 uA at worst. On the
+       block's extraction f_lp_mc reads 4877.9 Hz in sample 21, under the row, and 2 of 30 samples miss
+       (``bioamp:spec:f_lp_mc`` in signoff/pending); supply_mc reads 3.801 uA at worst.
    * - 19
      - The noise bench integrated the input noise from 10 Hz to 10 kHz but divided by the measured −3 dB
        band, f_lp − f_hp, so the NEF read high by the square root of the two bands' ratio, about 1.24
@@ -449,7 +460,7 @@ short runs of the project's own benches on copies. The findings are numbered as 
        read the bench's length because A1's output common mode sat 21 to 55 mV from VCM.
      - ``powerup.settle_ms`` is the later of the last exits of OUTP − OUTN and of each summing node from a
        10 mV window about its own operating-point value, and the bench's length when a trace has not
-       settled or a 1 kHz tone over the run's last 20 ms reads a gain more than 1 dB off the AC gain. An
+       settled or a 1 kHz tone over the run's last 10 ms reads a gain more than 1 dB off the AC gain. An
        own row holds it over 30 samples at tt_27.
      - ``signoff run signoff/bioamp.toml``: the power_up row reads 3000 ms at every corner and power_up_mc
        in every sample, because the summing nodes' common mode settles with Req·(C3 + C4 + Cin1) (XP 150 to
@@ -503,3 +514,125 @@ short runs of the project's own benches on copies. The findings are numbered as 
        blocks with a copy equal to the block's Req, with one of double the value, and refuses an open copy
        with an error of 1e6 % (tests/cases/bioamp_ac_copy_equal.spice, bioamp_ac_copy_double.spice,
        bioamp_ac_copy_open.spice).
+
+Findings 1 to 23
+----------------
+
+Every numbered finding of the reviews, with the test or run that answers it on the laid-out design, or
+the row of signoff/pending that still holds it. Runs are ``signoff run`` of the named configuration on
+the extracted cells, as CI runs them.
+
+.. list-table:: Findings and where they stand
+   :header-rows: 1
+   :widths: 4 26 46 24
+
+   * - No.
+     - Finding
+     - Answered by
+     - Still open
+   * - 1
+     - The loop probe breaks one net of a differential loop
+     - ``tests/test_loop_bench.py``; ``loop_pm`` 67.5° (ss_0) and ``polarity`` −10.1° (tt_70) on the
+       block's extraction (bioamp)
+     - none
+   * - 2
+     - The low-pass relation leaves out the noise gain
+     - ``tests/test_sizing.py``, ``tests/test_block_ac.py``; ``f_lp`` 5236 Hz at worst (ff_70) (bioamp)
+     - ``bioamp:spec:f_lp_mc``, 2 of 30 samples at ff_70 under 5000 Hz
+   * - 3
+     - Capacitance across the pseudo-resistor pulls the gain under 44 dB
+     - ``pseudores_cf`` 0.139 fF at worst (primitives); ``gain`` 45.51 dB at worst (bioamp); the
+       c1_four_units fault is caught by the gain row (39.78 dB)
+     - none
+   * - 4
+     - The high-pass corner lies far below the sweep when cold
+     - ``tests/test_block_ac.py`` (10 mHz band-pass, corner under 1 uHz, flat attenuator); ``f_hp``
+       3.8 to 11.8 Hz over the corners with gmin at 1e-18 S (bioamp)
+     - none
+   * - 5
+     - The noise bench can't see the pseudo-resistor's noise
+     - ``tests/test_block_noise.py`` against a second .noise run with resistors; ``noise`` 8.47 uVrms at
+       worst (bioamp)
+     - the listed miss ``test_req_term_with_capacitance_across`` (Cf left out of the inferred Req)
+   * - 6
+     - The quarter-width pair will not fail the noise row
+     - the quarter_width_pair fault, run in CI: 8.96 uVrms at worst (ff_70), so the row holds as expected;
+       ``make sizing`` prints the fault case beside the design
+     - ``bioamp:faults:quarter_width_pair``, kept as a listed miss
+   * - 7
+     - The pump's gates are overstressed at the first clock edges
+     - not answered: no nap_pump cell and no pump bench
+     - ``pump:spec:gate_stress``, ``pump:spec:drain_stress``, ``plan:cell:nap_pump``
+   * - 8
+     - The ring check can accept the substrate ring instead
+     - ``tests/test_guardring.py`` (n-tap ring removed, substrate ring kept); the ring_deleted fault
+       (primitives)
+     - none
+   * - 9
+     - The CI time is not shown to close on two cores
+     - the timing runs recorded in the README, section Continuous integration
+     - none
+   * - 10
+     - The array's summing nets differ by 1.6 fF
+     - ``caps_dcx`` 0.033 fF (primitives); on the block's extraction XP and XN differ by 0.064 fF
+       (bench/netcaps.py, doc/nap_bioamp.rst, section Layout), ``cmrr`` 71.3 dB and ``cmrr_mc`` 67.0 dB
+       at worst (bioamp)
+     - none
+   * - 11
+     - The pseudo-resistor collapses under offset
+     - ``pseudores_offset`` 0.52 Tohm at worst (primitives), ``tests/test_primitive_benches.py``
+     - ``primitives:spec:pseudores_offset_mc``, 3 of 30 samples at ff_0 under 0.2 Tohm
+   * - 12
+     - gmin 1e-15 still sets the cold-corner Req
+     - gmin 1e-18 S in both configurations; the pseudores bench's well-leakage reading and its tests
+     - none
+   * - 13
+     - The pair bench reads a dead pair as a perfect one
+     - the pair cases of ``tests/test_primitive_benches.py``; ``pair_offset_sigma`` 0.918 mV (primitives)
+     - none
+   * - 14
+     - The pseudores bench prints one element's value when the other can't be read
+     - the pseudores_open and one-sided cases of ``tests/test_primitive_benches.py``
+     - none
+   * - 15
+     - The ring check reads the net of an inner strip
+     - ``tests/test_guardring.py`` (ring on another net, two pieces in both orders, no ring, damaged GDS)
+     - none
+   * - 16
+     - The sizing script accepts Inf, and its noise routine has no hand test
+     - ``tests/test_sizing.py`` (inf and nan tables, hand sum of the noise routine, fault note)
+     - the listed miss on A2's plain sinks, counted as white noise only
+   * - 17
+     - A1's folded branch is the difference of two unmatched currents
+     - ``a1_branch_mc`` 159.0 nA, ``a1_vocm_mc`` −29.2 mV, ``a2_branch_mc`` 40.7 nA, ``a2_vocm_mc``
+       −24.3 mV at worst on the amplifiers' extractions (bioamp); ``tests/test_ota_benches.py``
+     - none
+   * - 18
+     - Mismatch takes the low-pass corner under its row at ff, 70 C
+     - ``supply_mc`` 3.801 uA at worst (bioamp)
+     - ``bioamp:spec:f_lp_mc``, 4877.9 Hz in sample 21
+   * - 19
+     - The NEF takes its noise and its bandwidth from different bands
+     - ``tests/test_block_noise.py`` (3.109 on the paper's figures); ``nef`` 4.61 to 5.87 (bioamp)
+     - ``plan:bioamp:nef``, the stretch row missed at 6 corners
+   * - 20
+     - The power-up figure is judged on the outputs alone
+     - ``tests/test_block_transient.py``; ``power_up`` 95.5 ms at worst and ``power_up_mc`` 206.9 ms
+       (bioamp), met on the extraction through the capacitive division at the ramp (README, section
+       The front end on its extraction)
+     - none
+   * - 21
+     - A bench prints figures from a false operating point
+     - ``bench/op_range.py`` in every bench, ``tests/test_bench_tools.py`` and the 10 V and −1 V cases of
+       every bench family; no node outside the window in either run
+     - none
+   * - 22
+     - The element's Req spreads 8000 to 1 where the rows leave 25 to 1
+     - the biased element of doc/pseudores_study.rst; ``step_recovery`` 101.1 ms at worst and
+       ``f_hp_mc`` 46.26 Hz at worst (bioamp)
+     - ``bioamp:spec:step_recovery_mc``, 24 of 30 samples at ss_70 read the bench's 1500 ms
+   * - 23
+     - gmin sets the block's cold figures
+     - ``req_agree`` 7.7 to 9.35 % over the corners on the extraction (bioamp), and 8.5 to 9.9 % at the
+       crossings (doc/crossings.rst); ``tests/test_block_ac.py``
+     - none

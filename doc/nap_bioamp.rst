@@ -248,8 +248,9 @@ DC value, and reads the gain at 1 kHz (ac_gain_db). It keeps the operating-point
 and of the summing nodes XP, XN, YP and YN. It then ramps VDD and IBIAS linearly from zero in 1 ms, with
 VCM at VDD/2 and both inputs at VCM, from every node at zero, and runs for 1500 ms (3000 ms until the
 block ran on its extraction, for the same reason as the step bench). Over the run's last
-20 ms a differential tone of 100 uV at 1 kHz is applied, and a pulse source puts a breakpoint every
-25 us so that the tone is sampled at 40 points a cycle.
+10 ms (20 ms until the faults were added to CI, which needed the time) a differential tone of 100 uV
+at 1 kHz is applied, and a pulse source puts a breakpoint every 25 us so that the tone is sampled at
+40 points a cycle.
 
 .. list-table:: Power-up figures
    :header-rows: 1
@@ -263,7 +264,7 @@ block ran on its extraction, for the same reason as the step bench). Over the ru
      - the latest last exit of XP, XN, YP and YN from their own 10 mV windows (each also printed)
    * - powerup.tone_gain_db
      - gain of the tone, from the projection of OUTP − OUTN on the tone's sine and cosine over its
-       last 15 cycles
+       last 5 cycles
    * - powerup.tone_err_db
      - tone_gain_db less ac_gain_db
    * - powerup.settle_ms
@@ -639,3 +640,190 @@ against the drawn 8.0 fF, and the block adds 0.12 fF from each output to its sum
 those the feedback is about 8.94 fF, 7.3 % over the bench's, which accounts for most of the
 difference. The row still holds; a bench that read the feedback from the extraction would read it
 nearer zero, and none was written.
+
+Post-layout figures
+-------------------
+
+The table gives every row of the front end at its worst corner on the schematic and on the block's
+extraction, with the extraction's margin to its limit and, for a sampled row, the spread of its 30
+samples on the extraction. The extraction figures come from ``signoff run signoff/bioamp.toml`` of
+the committed design (capacitance extraction of the whole block, all eleven corners and every sample
+that each row asks for), the schematic figures from ``signoff sim signoff/bioamp.toml ac noise cmrr
+psrr loop step powerup --schematic`` of the same design. The amplifiers' own rows were read on their
+extractions in the same run; their schematic column is empty, because that run was not repeated for
+A1's 14-unit tail.
+
+.. list-table:: Rows at their worst corner, schematic and extraction
+   :header-rows: 1
+   :widths: 18 14 17 17 16 18
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extraction
+     - Margin
+     - 30 samples
+   * - gain
+     - 44 to 48 dB
+     - 45.38 dB (ff_70)
+     - 45.51 dB (sf_70)
+     - 1.51 dB
+     - not sampled
+   * - f_hp
+     - ≤ 100 Hz
+     - 11.77 Hz (ff_0)
+     - 11.79 Hz (ff_0)
+     - 88.2 Hz
+     - 3.66 to 46.26 Hz (ff_0)
+   * - f_lp
+     - ≥ 5000 Hz
+     - 6696 Hz (tt_70)
+     - 5236 Hz (ff_70)
+     - 236 Hz
+     - 4878 to 5535 Hz (ff_70), 2 missed
+   * - noise
+     - ≤ 10 uVrms
+     - 8.01 uVrms (ff_70)
+     - 8.47 uVrms (ff_70)
+     - 1.53 uVrms
+     - not sampled
+   * - supply
+     - ≤ 4 uA
+     - 3.608 uA (ff_70)
+     - 3.609 uA (ff_70)
+     - 0.391 uA
+     - 3.341 to 3.801 uA (ff_70)
+   * - cmrr
+     - ≥ 60 dB
+     - 84.3 dB (ss_70)
+     - 71.3 dB (fs_70)
+     - 11.3 dB
+     - 67.0 to 87.2 dB (tt_27)
+   * - polarity
+     - −30 to 30°
+     - −8.4° (sf_70)
+     - −10.1° (tt_70)
+     - 19.9°
+     - not sampled
+   * - loop_pm
+     - ≥ 45°
+     - 75.0° (sf_0)
+     - 67.5° (ss_0)
+     - 22.5°
+     - not sampled
+   * - step_recovery
+     - ≤ 1000 ms
+     - 132.3 ms (ss_70)
+     - 101.1 ms (fs_70)
+     - 899 ms
+     - 22.7 to 1500 ms (ss_70), 24 missed
+   * - power_up
+     - ≤ 1000 ms
+     - 1500 ms at every corner, missed
+     - 95.5 ms (ss_0)
+     - 904 ms
+     - 2.5 to 206.9 ms (tt_27)
+   * - req_agree
+     - −10 to 10 %
+     - 4.34 % (ff_70)
+     - 9.35 % (ff_70)
+     - 0.65 %
+     - not sampled
+   * - a2_loop_pm
+     - ≥ 45°
+     -
+     - 70.3° (fs_70)
+     - 25.3°
+     - not sampled
+   * - a1_branch_mc, a2_branch_mc
+     - ≥ 100, ≥ 25 nA
+     -
+     - 159.0, 40.7 nA (ss_0)
+     - 59.0, 15.7 nA
+     - 159.0 to 244.8, 40.7 to 61.9 nA
+   * - a1_vocm_mc, a2_vocm_mc
+     - −100 to 100 mV
+     -
+     - −29.2 (tt_27), −24.3 mV (sf_70)
+     - 70.8, 75.7 mV
+     - −29.2 to 19.2, −24.3 to 16.4 mV
+   * - a1_gain (stretch)
+     - ≥ 72 dB
+     -
+     - 99.7 dB (ss_70)
+     - 27.7 dB
+     - not sampled
+   * - nef (stretch)
+     - ≤ 5
+     - 5.57 (ff_0)
+     - 5.87 (ff_0), missed at 6 corners
+     - −0.87
+     - not sampled
+   * - psrr_mc (stretch)
+     - ≥ 50 dB
+     -
+     - 58.95 dB (tt_27)
+     - 8.95 dB
+     - 58.95 to 60.85 dB (tt_27)
+   * - area (stretch)
+     - ≤ 60000 um²
+     -
+     - 216376 um²
+     - missed
+     - not sampled
+
+The model rows (model_gain, model_phase) have no bench yet and stand in signoff/pending. Two sampled
+rows are missed on the extraction and stand there too. f_lp_mc misses in 2 of 30 samples at ff_70,
+where the layout's capacitance on the outputs and summing nodes has taken a fifth off the corner, and
+step_recovery_mc in 24 of 30 samples at ss_70, where mismatched pseudo-resistors turn the summing
+nodes' common-mode decay into a differential error. The row with the least margin that holds at every
+corner is req_agree, whose extraction figure includes the array's extracted C1·C4/C2 (section
+Layout).
+
+Under the three faults the same run reads the gain row at 39.78 dB at worst with C1 drawn as four
+units (sf_70, against 44 dB), and f_hp at 1e6 Hz at every corner with Req's P element strapped,
+because the block's 1 kHz gain falls to −2.2 dB. With A1's pair at a quarter of its width the noise
+row reads 8.96 uVrms at worst (ff_70), which still holds, so that fault stands in signoff/pending as
+a listed miss.
+
+.. list-table:: Against Zhao et al., Table I ("This work")
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Figure
+     - Zhao et al.
+     - nap_bioamp on its extraction
+   * - Gain
+     - 46 dB
+     - 45.51 to 45.60 dB over the corners. The drawn ratio (C2/C1)(C3/C4) is the paper's 200
+       (46.02 dB), and Cf, the outputs' coupling into the summing nodes and A1's finite gain take 0.4 to
+       0.5 dB off it.
+   * - Noise, 10 Hz to 10 kHz
+     - 5.7 uVrms
+     - 6.83 uVrms at tt_27, 6.12 to 8.47 uVrms over the corners, the pseudo-resistor's noise term
+       included
+   * - Bandwidth
+     - 13 Hz to 8.9 kHz
+     - 5.18 Hz to 5927 Hz at tt_27; f_hp 3.8 to 11.8 Hz and f_lp 5236 to 6508 Hz over the corners
+   * - NEF
+     - 3.1
+     - 5.00 at tt_27, 4.61 to 5.87 over the corners
+   * - Supply current
+     - 2 uA at ±1.5 V
+     - 3.61 uA at 3.3 V, with the bias network and the pseudo-resistors' bias
+   * - Area
+     - 0.022 mm² (120 × 184 um)
+     - 0.216 mm² (284.0 × 761.9 um)
+   * - Capacitors
+     - C3 1.6 pF, C2 1.25 pF, C1 and C4 100 fF, 6.1 pF in all, poly-poly
+     - the same values in 50 fF MIM units (32, 25, 2 and 2 a side), 6.1 pF in all
+
+The gain and the capacitors follow the paper. The noise and NEF are higher mainly because the block
+draws 1.8 times the paper's current for a similar noise floor: A1's pair is a thick-oxide
+pfet_g5v0d10v5 with the current that the low-pass row sets through the noise gain
+(C3 + C4 + Cin1)/C3, and the reference, A2 and the pseudo-resistors' bias are counted in the supply
+row. The band is narrower, because this specification asks for 5 kHz, and A1 is sized to meet it with
+the layout's load and no more. The area is ten times the paper's. A1 alone takes 41752 um², about
+twice the paper's whole amplifier, because its 5 V devices and their mirror groups are drawn common
+centroid with dummies and guard rings, and the MIM array (about 2 fF/um²) and the pseudo-resistor and
+bias cells are stacked with shielded lanes beside them (plan:bioamp:area).

@@ -85,7 +85,7 @@ The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limi
 
 ## Continuous integration
 
-.ci/run installs any missing system package, then runs `make`, `make test` and `make signoff`, and fails on any SIGNOFF FAIL or ERROR. It passes with an empty HOME.
+.ci/run installs any missing system package, then runs `make` and `make sizing`, then `make test` beside `make signoff`, and fails on a failed test or on any SIGNOFF FAIL or ERROR. It passes with an empty HOME. pytest keeps to one core, so the tests run beside the sign-off runs, and their output is printed when they end.
 
 The run was timed on two cores with the command below, from a fresh clone and an empty HOME. It must stay under 60 minutes, and it is timed again whenever benches are added.
 
