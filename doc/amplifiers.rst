@@ -169,7 +169,7 @@ signoff voids a run on any ngspice error, although the bench had recovered. With
 resistor nodes the second solution no longer exists, and every corner and sample converges at the
 configuration's gmin of 1e-18 S.
 
-.. list-table:: Ota1 bench figures
+.. list-table:: Ota1 bench figures on the schematic, with the 12-unit tail
    :header-rows: 1
    :widths: 22 18 24 36
 
@@ -213,11 +213,15 @@ configuration's gmin of 1e-18 S.
 The corner figures come from ``signoff sim signoff/bioamp.toml ota1 --samples 0`` on the schematics
 at all eleven corners, and the a1_gain row is met at every corner. The sample figures come from the
 rows a1_branch_mc and a1_vocm_mc of ``signoff run signoff/bioamp.toml``, 30 samples at each of tt_27,
-sf_70 and ss_0. The supply figure includes nap_bias. The sizing report's estimate of A1's input noise
+sf_70 and ss_0. The table is that of the 12-unit tail. With the 14-unit tail and nine sinks, the same
+90 samples on the schematic read the branch from 159.9 to 245.2 nA and the output common mode from
+−27.7 to +18.4 mV, and the a1_gain row 99.70 dB at worst (ss_70) (``signoff sim signoff/bioamp.toml
+ota1 ota2 --schematic``); section Layout of the amplifiers gives the 14-unit figures on the
+extraction. The supply figure includes nap_bias. The sizing report's estimate of A1's input noise
 is 4.86 uVrms at ss, 70 C, against 4.75 uVrms simulated there.
 
-Over the same 90 samples the branch current has a sigma of 17 nA (8.5 %), and its least value, 165 nA
-in sample 25 at ss_0, is 83 % of the nominal 200 nA. Before the shared reference the tail copied one
+Over the same 90 samples with the 12-unit tail the branch current has a sigma of 17 nA (8.5 %), and its
+least value, 165 nA in sample 25 at ss_0, is 83 % of the nominal 200 nA. Before the shared reference the tail copied one
 input unit fed by one NMOS unit, and the sinks one replica unit fed by one PMOS unit. The branch then
 ran from 50 to 437 nA over 30 samples at tt_27 (sigma 72 nA), and in sample 9 the common-mode pairs
 were fully steered and the output common mode sat 236 mV low. The input offset of A1, the
@@ -420,12 +424,12 @@ common mode within 0.05 mV.
    * - ota1.branch_na, 90 samples
      - 
      - 
-     - 165.1 nA (ss_0), 12-unit tail
+     - 159.9 nA (ss_0)
      - 159.0 nA (ss_0)
    * - ota1.vocm_mv, 90 samples
      - 
      - 
-     - −20.6 mV (tt_27), 12-unit tail
+     - −27.7 mV (tt_27)
      - −29.2 mV (tt_27)
    * - ota2.gain_db
      - 103.9 dB
@@ -451,20 +455,20 @@ common mode within 0.05 mV.
      - 
      - 
      - 39.1 nA (ss_0)
-     - 38.1 nA (ss_0)
+     - 40.7 nA (ss_0)
    * - ota2.vocm_mv, 90 samples
      - 
      - 
      - −33.8 mV (tt_27)
-     - −29.2 mV (tt_27)
+     - −24.3 mV (sf_70)
 
 The A1 rows are those of the 14-unit tail: ``signoff sim signoff/bioamp.toml ota1 --samples 0``
-on the extraction and with ``--schematic``, and the 90-sample figures on the extraction from
-``signoff run signoff/bioamp.toml``; the A1 sample figures on the schematic are still those of the
-12-unit tail, which was not run again. The A2 extraction figures come from
-``signoff sim signoff/bioamp.toml ota1 ota2`` with the amplifiers'
-layouts and nap_bias's schematic, at all eleven corners and over the 30 samples at tt_27, sf_70 and ss_0
-of the a1 and a2 rows, and the schematic figures from the same benches with ``--schematic``. The a1_gain
+on the extraction and with ``--schematic``. The A2 corner figures on the extraction come from
+``signoff sim signoff/bioamp.toml ota1 ota2`` with the amplifiers' layouts and nap_bias's schematic.
+The 90-sample figures of both amplifiers on the extraction come from ``signoff run
+signoff/bioamp.toml`` of the laid-out block, with nap_bias extracted, and those on the schematic from
+``signoff sim signoff/bioamp.toml ota1 ota2 --schematic``, 30 samples at each of tt_27, sf_70 and
+ss_0. The a1_gain
 row (72 dB) is met at every corner on the extraction, 99.69 dB at worst, and the new a2_loop_pm row
 (45°) at 70.3° at worst.
 

@@ -776,9 +776,10 @@ The model rows (model_gain, model_phase) have no bench yet and stand in signoff/
 rows are missed on the extraction and stand there too. f_lp_mc misses in 2 of 30 samples at ff_70,
 where the layout's capacitance on the outputs and summing nodes has taken a fifth off the corner, and
 step_recovery_mc in 24 of 30 samples at ss_70, where mismatched pseudo-resistors turn the summing
-nodes' common-mode decay into a differential error. The row with the least margin that holds at every
-corner is req_agree, whose extraction figure includes the array's extracted C1·C4/C2 (section
-Layout).
+nodes' common-mode decay into a differential error. Of the rows met at every corner, f_lp lies
+nearest its limit (4.7 % over 5000 Hz at ff_70), and then req_agree (9.35 % against 10 %), whose
+figure on the extraction carries the array's extracted C1·C4/C2 (section Layout). At the crossings of
+the ranges the same two rows read 5163 Hz and 9.94 % (ff_70_3v0_low, doc/crossings.rst).
 
 Under the three faults the same run reads the gain row at 39.78 dB at worst with C1 drawn as four
 units (sf_70, against 44 dB), and f_hp at 1e6 Hz at every corner with Req's P element strapped,
