@@ -781,11 +781,41 @@ nearest its limit (4.7 % over 5000 Hz at ff_70), and then req_agree (9.35 % agai
 figure on the extraction carries the array's extracted C1·C4/C2 (section Layout). At the crossings of
 the ranges the same two rows read 5163 Hz and 9.94 % (ff_70_3v0_low, doc/crossings.rst).
 
-Under the three faults the same run reads the gain row at 39.78 dB at worst with C1 drawn as four
-units (sf_70, against 44 dB), and f_hp at 1e6 Hz at every corner with Req's P element strapped,
-because the block's 1 kHz gain falls to −2.2 dB. With A1's pair at a quarter of its width the noise
-row reads 8.96 uVrms at worst (ff_70), which still holds, so that fault stands in signoff/pending as
-a listed miss.
+The block's rows run on its capacitance extraction. One ac run at tt_27 with resistance as well
+(``signoff sim -D block_parasitics=rc signoff/bioamp.toml ac --corner tt_27 --samples 0``, 58831
+resistors, 13m55 on one core) read the gain at 45.58 dB, f_hp at 5.45 Hz, f_lp at 5957 Hz and
+req_agree at 3.0 %, against 45.60 dB, 5.18 Hz, 5927 Hz and 8.3 % with capacitance only. The 5 % move
+of f_hp was not traced to its cause, and no other corner or bench was run with resistance
+(plan:bioamp:block_rc).
+
+The same run plants three faults in copies of the project (tests/faults/), each judged on its own
+extraction by the one row named for it.
+
+.. list-table:: Faults of the front end
+   :header-rows: 1
+   :widths: 20 34 12 34
+
+   * - Fault
+     - Planted as
+     - Row
+     - Reading
+   * - c1_four_units
+     - C1 of four units a side in the array's layout and netlist
+     - gain
+     - 39.78 dB at worst (sf_70), caught
+   * - shorted_pseudores
+     - a metal 5 strap across Req's P element in the block's layout, OUTP to XP
+     - f_hp
+     - 1e6 Hz at every corner, caught, because the 1 kHz gain falls to −2.2 dB
+   * - quarter_width_pair
+     - A1's pair of two units a device instead of eight, in layout and netlist
+     - noise
+     - 8.96 uVrms at worst (ff_70), under the 10 uVrms limit, so not caught and listed in
+       signoff/pending
+
+The quarter-width pair is not expected to fail the noise row. The thermal floor dominates the band,
+and the smaller pair lowers the noise gain while it raises the flicker noise. Its copy is clean in LVS (``signoff run signoff/bioamp.toml --only lvs`` on the
+patched copy), so the figure is that of a working block.
 
 .. list-table:: Against Zhao et al., Table I ("This work")
    :header-rows: 1

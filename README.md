@@ -103,3 +103,4 @@ The run was timed on two cores with the command below, from a fresh clone and an
 | nap_ota1 and nap_ota2 laid out, their benches on the extraction at every corner and over 30 samples at three corners (timed while other runs shared the machine) | 3115 s |
 | nap_bias and nap_prbias laid out, the ac bench reading their extraction | 2858 s |
 | nap_bioamp laid out and every row run on its extraction, step and power-up benches 1.5 s long (timed while other runs used the machine's other cores) | 3385 s |
+| the front end's three faults on their own extractions, the power-up tone 10 ms long, and the tests run beside the sign-off runs | 3097 s |
