@@ -43,6 +43,14 @@ EINN inn vcm drive 0 -0.5
 VTICK tick 0 pulse(0 1 {tone_at} 25u 25u 25u 100u)
 RTICK tick 0 1meg
 
+* Break the time steps every 20 us over the ramp and the 2 ms after it
+* The summing nodes float, and the charge that the ramp leaves on them decays
+* only through Req. The step control does not watch that charge, so the
+* breakpoints hold the steps short.
+.param ramp_tick=20u ramp_span={ramp + 2m}
+VRAMPTICK ramp_tick 0 pulse(0 1 0 {ramp_tick} {ramp_tick} {ramp_tick} {4 * ramp_tick} {ramp_span / (4 * ramp_tick)})
+RRAMPTICK ramp_tick 0 1meg
+
 * Start the floating nets at mid supply for the operating point
 * ngspice stops on a nodeset of a net that does not exist.
 .nodeset v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2} v(xdut.yp)={vdd/2} v(xdut.yn)={vdd/2}

@@ -23,6 +23,21 @@ VIN drive 0 pwl(0 0 {step_at} 0 {step_at + step_rise} 0.1)
 EINP inp vcm drive 0 0.5
 EINN inn vcm drive 0 -0.5
 
+* Break the time steps over the 2 ms after the step
+* The outputs ring through about a volt for up to 250 us after the step, and
+* the charge that the pseudo-resistors pass meanwhile sets the residual that
+* then decays through Req. The step control does not watch that charge, so
+* the breakpoints hold the steps short: every 0.5 us over the first 0.1 ms,
+* where the swing is largest, every 2 us to 0.5 ms and every 25 us to 2 ms.
+* Rise, width and fall are equal, as for the power-up tone.
+.param tick=0.5u tick_span=0.1m ring_tick=2u ring_span=0.4m slow_tick=25u slow_span=1.5m
+VTICK tick 0 pulse(0 1 {step_at} {tick} {tick} {tick} {4 * tick} {tick_span / (4 * tick)})
+RTICK tick 0 1meg
+VRINGTICK ring_tick 0 pulse(0 1 {step_at + tick_span} {ring_tick} {ring_tick} {ring_tick} {4 * ring_tick} {ring_span / (4 * ring_tick)})
+RRINGTICK ring_tick 0 1meg
+VSLOWTICK slow_tick 0 pulse(0 1 {step_at + tick_span + ring_span} {slow_tick} {slow_tick} {slow_tick} {4 * slow_tick} {slow_span / (4 * slow_tick)})
+RSLOWTICK slow_tick 0 1meg
+
 * Start the floating nets at mid supply
 * ngspice stops on a nodeset of a net that does not exist.
 .nodeset v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2} v(xdut.yp)={vdd/2} v(xdut.yn)={vdd/2}
