@@ -86,7 +86,7 @@ the row of signoff/pending that still holds it.
        (0.08 to 0.12 Hz) are gmin's, against about 0.03 Hz for the element alone at tt, 27 C
        (doc/nap_bioamp.rst, section Operating point and gmin). ``signoff sim signoff/bioamp.toml ac`` meets
        the ``f_hp`` row on the schematic at every corner, 8.48 Hz at worst (fs_70). With the biased element
-       and gmin at 1e-18 S, the block's extraction reads f_hp 3.8 to 11.8 Hz and the step recovery 101.1 ms
+       and gmin at 1e-18 S, the block's extraction reads f_hp 3.8 to 11.8 Hz and the step recovery 102.4 ms
        at worst (fs_70) (``signoff run signoff/bioamp.toml``).
    * - 5
      - The kit's junctions carry no noise, so at fs, 70 C the element across 1.6 pF gives 0.6 uVrms in .noise
@@ -381,7 +381,8 @@ These cases were found while A1, A2 and their bias were drawn as schematics and 
      - No test holds the choice. The gmin floor and the source-stepping reading are written down in
        doc/nap_bioamp.rst (section Operating point and gmin). The configuration now sets gmin to 1e-18 S
        (finding 23), and the step and power-up benches, which settle the nodes in time, meet their rows at
-       every corner on the block's extraction (101.1 and 95.5 ms at worst).
+       every corner on the block's extraction (102.4 and 0.995 ms at worst, the latter with the bench's
+       1 ms ramp).
    * - Read at the C2 plates with the signal loop closed, A2's loop gives no usable margin, because the
        circuit left behind is not stable by itself. The behavioural block of the loop tests read −57° with
        every closed-loop pole in the left half-plane, and on the schematic the phase stepped by 110 to 136°
@@ -392,6 +393,10 @@ These cases were found while A1, A2 and their bias were drawn as schematics and 
        the hand model with the signal loop closed and a positive one with the C1 plates held, and the bench's
        readings are held to the hand values. On the schematic the bench reads 81.8° at tt, 27 C, as the ota2
        bench's loop_pm_deg does.
+   * - With 1 ms steps and no breakpoint over the step or the ramp, the step and power-up benches read
+       29.8 and 14.0 ms at tt_27, against 75.0 and 0.994 ms.
+     - Breakpoint trains over both.
+     - Half spacing: +1.0 % at tt_27.
 
 Review of the amplifier and block schematics
 --------------------------------------------
@@ -617,9 +622,9 @@ the extracted cells, as CI runs them.
      - ``plan:bioamp:nef``, the stretch row missed at 6 corners
    * - 20
      - The power-up figure is judged on the outputs alone
-     - ``tests/test_block_transient.py``; ``power_up`` 95.5 ms at worst and ``power_up_mc`` 206.9 ms
-       (bioamp), met on the extraction through the capacitive division at the ramp (README, section
-       The front end on its extraction)
+     - ``tests/test_block_transient.py``; ``power_up`` 0.995 ms at worst and ``power_up_mc`` 101.2 ms
+       (bioamp) with the bench's 1 ms ramp, where the extraction's summing nodes are in their windows as
+       the ramp ends; a 10 ms ramp at ss_0 misses (README, section The front end on its extraction)
      - none
    * - 21
      - A bench prints figures from a false operating point
@@ -628,7 +633,7 @@ the extracted cells, as CI runs them.
      - none
    * - 22
      - The element's Req spreads 8000 to 1 where the rows leave 25 to 1
-     - the biased element of doc/pseudores_study.rst; ``step_recovery`` 101.1 ms at worst and
+     - the biased element of doc/pseudores_study.rst; ``step_recovery`` 102.4 ms at worst and
        ``f_hp_mc`` 46.26 Hz at worst (bioamp)
      - ``bioamp:spec:step_recovery_mc``, 24 of 30 samples at ss_70 read the bench's 1500 ms
    * - 23

@@ -235,10 +235,9 @@ Step recovery and power-up
 
 bench/step.sp starts from the operating point as the ac bench does. At 10 ms it raises INP by 50 mV
 and lowers INN by 50 mV with a 1 us edge, and it runs for 1500 ms at every corner, half as long
-again as the step_recovery row's limit (3000 ms until the block ran on its extraction, where 41 runs
-of 3 s took 16 CPU minutes; the figures below that quote 3000 ms are from those runs). step.settle_ms is the time from the step until
-OUTP − OUTN stays within 10 mV of its value at the step. The bench finds the last point outside the
-window and interpolates linearly to the next one. A run that ends outside the window reads the bench's length,
+again as the step_recovery row's limit. step.settle_ms is the time from the step until OUTP − OUTN
+stays within 10 mV of its value at the step. The bench finds the last point outside the window and
+interpolates linearly to the next one. A run that ends outside the window reads the bench's length,
 and so does an output that never leaves the window, because no recovery was seen. The bench also
 prints OUTP − OUTN before the step (pre_mv), at the end (end_mv) and at its largest excursion
 (peak_mv).
@@ -246,11 +245,9 @@ prints OUTP − OUTN before the step (pre_mv), at the end (end_mv) and at its la
 bench/powerup.sp first finds the block's operating point as the ac bench does, with every source at its
 DC value, and reads the gain at 1 kHz (ac_gain_db). It keeps the operating-point values of OUTP − OUTN
 and of the summing nodes XP, XN, YP and YN. It then ramps VDD and IBIAS linearly from zero in 1 ms, with
-VCM at VDD/2 and both inputs at VCM, from every node at zero, and runs for 1500 ms (3000 ms until the
-block ran on its extraction, for the same reason as the step bench). Over the run's last
-10 ms (20 ms until the faults were added to CI, which needed the time) a differential tone of 100 uV
-at 1 kHz is applied, and a pulse source puts a breakpoint every 25 us so that the tone is sampled at
-40 points a cycle.
+VCM at VDD/2 and both inputs at VCM, from every node at zero, and runs for 1500 ms. Over the run's last
+10 ms a differential tone of 100 uV at 1 kHz is applied, and a pulse source puts a breakpoint every
+25 us so that the tone is sampled at 40 points a cycle.
 
 .. list-table:: Power-up figures
    :header-rows: 1
@@ -275,130 +272,149 @@ A trace that never leaves its window reads 0. The bench also prints each trace's
 before the tone (diff_end_mv, xp_end_mv and so on). A block whose gain at 1 kHz is under 20 dB, the ac
 bench's floor, reads the run's length, so one whose outputs only follow VCM can't pass.
 
-Both benches limit the time step to 1 ms and set trtol to 1. With the default trtol of 7 the step
-bench read 0.25 V between the outputs 2 ms after the step at tt_27, where steps of 5 us read 1.51 V,
-and the earlier power-up bench at fs_70 ended with the outputs 0.7 and 1.0 V above VCM. Halving the
-limit moved no step figure by more than 0.4 %. At ss_70 a 50 us limit read 853.8 ms against the
-bench's 858.3 ms, with the earlier bias network.
+Both benches limit the time step to 1 ms and set trtol to 1, and both put breakpoints over the event
+that sets their figure, because the charge that the pseudo-resistors and the ramp leave on the floating
+summing nodes is not watched by ngspice's step control. After the step the outputs ring through about a
+volt for up to about 250 us, and the step bench breaks the steps every 0.5 us over the first 0.1 ms,
+every 2 us to 0.5 ms and every 25 us to 2 ms. The power-up bench breaks them every 20 us over the ramp
+and the 2 ms after it. Halving every spacing moved step.settle_ms by 1.0 % at tt_27, by 1.6 % or less
+at the nine other corners and by 3.6 % at ss_70 (65.5 to 67.9 ms), and moved powerup.settle_ms by under
+0.001 ms at every corner (``signoff sim signoff/bioamp.toml step powerup --samples 0`` on copies with
+the spacings halved). Halving the 1 ms limit does not change the steps inside the trains, so it is no
+check of them.
 
-.. list-table:: Step recovery and power-up on the schematic
+.. list-table:: Step recovery and power-up, 1 ms ramp
    :header-rows: 1
-   :widths: 10 14 14 14 16 16 16
+   :widths: 10 12 12 12 12 14 14 14
 
    * - Corner
-     - step.settle_ms
-     - step peak_mv
-     - powerup.settle_ms
-     - XP at 2.98 s (mV from its op)
-     - YP at 2.98 s (mV from its op)
-     - powerup.tone_err_db
+     - step.settle_ms, extraction
+     - step.settle_ms, schematic
+     - step peak_mv, extraction
+     - powerup.settle_ms, extraction
+     - powerup.diff_settle_ms, extraction
+     - XP before the tone, schematic (mV from its op)
+     - YP before the tone, schematic (mV from its op)
    * - tt_27
-     - 121.6
-     - 2440
-     - 3000
-     - 199
-     - 27
-     - -0.05
+     - 75.0
+     - 122.0
+     - 1799
+     - 0.994
+     - 0.70
+     - 265
+     - 37
    * - tt_0
-     - 106.4
-     - 2408
-     - 3000
-     - 185
-     - 26
-     - 0.06
+     - 58.1
+     - 108.6
+     - 1689
+     - 0.994
+     - 0.74
+     - 256
+     - 36
    * - tt_70
-     - 124.4
-     - 2488
-     - 3000
-     - 173
-     - 27
-     - 0.07
+     - 55.7
+     - 124.2
+     - 1957
+     - 0.994
+     - 0.65
+     - 220
+     - 37
    * - ss_0
-     - 116.7
-     - 2142
-     - 3000
-     - 186
-     - 25
-     - 0.04
+     - 89.3
+     - 129.7
+     - 1560
+     - 0.993
+     - 0.88
+     - 241
+     - 33
    * - ss_70
-     - 132.0
-     - 2189
-     - 3000
-     - 195
-     - 26
-     - 0.06
+     - 65.5
+     - 140.3
+     - 1786
+     - 0.994
+     - 0.77
+     - 243
+     - 33
    * - ff_0
-     - 53.7
-     - 2525
-     - 3000
-     - 111
-     - 15
-     - 0.08
+     - 42.6
+     - 53.9
+     - 1696
+     - 0.995
+     - 0.63
+     - 185
+     - 30
    * - ff_70
-     - 57.5
-     - 2630
-     - 3000
-     - 107
-     - 17
-     - 0.11
+     - 46.8
+     - 58.2
+     - 1993
+     - 0.995
+     - 0.55
+     - 166
+     - 31
    * - sf_0
-     - 105.6
-     - 2386
-     - 3000
-     - 179
-     - 27
-     - 0.05
+     - 72.1
+     - 103.9
+     - 1686
+     - 0.994
+     - 0.79
+     - 246
+     - 38
    * - sf_70
-     - 118.9
-     - 2475
-     - 3000
-     - 188
-     - 28
-     - 0.07
+     - 90.8
+     - 120.8
+     - 1960
+     - 0.994
+     - 0.66
+     - 246
+     - 38
    * - fs_0
-     - 112.4
-     - 2422
-     - 3000
-     - 177
-     - 25
-     - 0.06
+     - 100.1
+     - 112.9
+     - 1689
+     - 0.994
+     - 0.66
+     - 238
+     - 35
    * - fs_70
-     - 123.0
-     - 2499
-     - 3000
-     - 146
-     - 27
-     - 0.08
+     - 102.4
+     - 125.0
+     - 1953
+     - 0.994
+     - 0.60
+     - 180
+     - 36
 
-The figures come from ``signoff run signoff/bioamp.toml`` on the schematic at all eleven corners, with
-the pseudo-resistor of doc/pseudores_study.rst (attempt 4). That run used the power-up bench with its
-tone sampled by breakpoints 1 and 11.5 us apart, about 90 s a corner on a loaded machine; the bench now
-spaces them evenly every 25 us, which at tt_27 read the tone 0.0005 dB apart in 24 s instead of 66 s.
-The step saturates the outputs (peak_mv 2.1 to 2.6 V), and they leave saturation within about 1 ms
-while the pseudo-resistors carry over 1 V, 106 pA or more. The rest of the recovery follows
-Req·(C1·C4/C2 + Cf), 15 to 36 ms with Req at 1.8 to 4.2 Tohm. The step_recovery row is met at every
-corner, 53.7 ms (ff_0) to 132.0 ms (ss_70). With the first element the row was missed at seven corners
-(doc/pseudores_study.rst, Attempt 1).
+The extraction figures come from ``signoff run signoff/bioamp.toml`` of the committed design, and the
+schematic figures from ``signoff sim signoff/bioamp.toml step powerup --schematic`` of the same
+design, with every corner and the samples that each row asks for. The step swings the outputs 1.56 to
+1.99 V apart on the extraction (2.13 to 2.64 V on the schematic), and the residual left when the
+ringing ends decays with Req·(C1·C4/C2 + Cf). The step_recovery row is met at every corner, 42.6 ms
+(ff_0) to 102.4 ms (fs_70) on the extraction and 53.9 to 140.3 ms on the schematic.
 
-Over 30 mismatch samples at ss_70 (row step_recovery_mc) 20 samples read over 1000 ms, sample 2 the
-bench's 3000 ms. At the step the summing nodes' common mode jumps by about 43 mV and decays only
-through the pseudo-resistors, with Req·(C3 + C4 + Cin1); mismatched elements turn it into 28 to 35 mV
-between the outputs (doc/pseudores_study.rst, Step recovery over mismatch). The row stays in
-signoff/pending with that figure.
+Over 30 mismatch samples at ss_70 (row step_recovery_mc) 24 samples read the bench's 1500 ms on the
+extraction, sample 2 first, and the other six 25.5 to 353.3 ms; on the schematic 19 samples read
+1500 ms. At the step the summing nodes' common mode jumps and decays only through the
+pseudo-resistors, with Req·(C3 + C4 + Cin1), and mismatched elements turn it into a difference between
+the outputs, up to 146 mV at the end of the run on the extraction (doc/pseudores_study.rst, Step
+recovery over mismatch). The row stays in signoff/pending with that figure.
 
-The power_up row is missed at every corner. OUTP − OUTN never leaves its window, because the schematic
-is symmetric and the ramp moves XP and XN only in common mode, which the outputs do not carry. The
-summing nodes' common mode settles through the pseudo-resistors with the time constant
-Req·(C3 + C4 + Cin1), about 2.25 pF times Req, 4 to 10 s. 3 s after the start XP and XN still sit 107
-to 199 mV above their operating point, and YP and YN 15 to 28 mV. The tone's gain lies within 0.11 dB
-of the ac gain at every corner, so the block amplifies; the row's definition waits for the summing
-nodes as well.
+On the extraction the power_up row is met at every corner: XP, XN, YP and YN enter their windows at
+0.993 to 0.995 ms, as the ramp ends, and stay in them (0.2 to 0.5 mV from their operating points before
+the tone), OUTP − OUTN settles by 0.88 ms, and the tone reads within 0.032 dB of the ac gain. Over 30
+samples at tt_27 (row power_up_mc) the summing nodes do the same, and OUTP − OUTN, which starts from
+each sample's own offset, settles by 101.2 ms at worst (sample 5). On the schematic the row is missed
+at every corner and in every sample. OUTP − OUTN never leaves its window at the corners, because the
+schematic is symmetric and the ramp moves XP and XN only in common mode, but XP and XN still sit 166 to
+265 mV and YP and YN 30 to 38 mV above their operating points at the end of the run, because they
+settle only through the pseudo-resistors, with Req·(C3 + C4 + Cin1), in seconds. The runs do not show
+what in the extraction makes the difference, and no design change made it.
 
-Over 30 mismatch samples at tt_27 (row power_up_mc) every sample reads 3000 ms. XP and XN end 130 to
-301 mV above their operating point, and in 29 samples OUTP − OUTN, which starts from each sample's own
-offset, ends outside its 10 mV window, up to 170 mV from it, carried by the same slow common mode
-through mismatched elements. The tone reads within 0.054 dB of the ac gain. A path that holds the
-summing nodes' common mode without loading their difference would answer both rows; it is not drawn.
+These power-up figures hold for the 1 ms ramp. One run of the power-up bench with a 10 ms ramp at ss_0
+on the extraction (``signoff sim signoff/bioamp.toml powerup --corner ss_0 --samples 0`` on a copy
+with ``ramp=10m``) read the bench's 1500 ms: XP and XN ended 209 mV and YP and YN 9.6 mV above their
+operating points, while OUTP − OUTN settled in 22.5 ms and the tone read the ac gain within 0.03 dB. A
+path that holds the summing nodes' common mode without loading their difference, which
+doc/pseudores_study.rst proposes for the step_recovery_mc row, is not drawn.
 
 Feedback loops
 --------------
@@ -713,16 +729,16 @@ A1's 14-unit tail.
      - not sampled
    * - step_recovery
      - ≤ 1000 ms
-     - 132.3 ms (ss_70)
-     - 101.1 ms (fs_70)
-     - 899 ms
-     - 22.7 to 1500 ms (ss_70), 24 missed
-   * - power_up
+     - 140.3 ms (ss_70)
+     - 102.4 ms (fs_70)
+     - 898 ms
+     - 25.5 to 1500 ms (ss_70), 24 missed
+   * - power_up, 1 ms ramp
      - ≤ 1000 ms
      - 1500 ms at every corner, missed
-     - 95.5 ms (ss_0)
-     - 904 ms
-     - 2.5 to 206.9 ms (tt_27)
+     - 0.995 ms (ff_70)
+     - 999 ms
+     - 0.994 to 101.2 ms (tt_27)
    * - req_agree
      - −10 to 10 %
      - 4.34 % (ff_70)

@@ -35,21 +35,21 @@ Every row of signoff/bioamp.toml runs on the block's extraction with capacitance
 | cmrr | ≥ 60 dB | 120 dB (the bench's cap) | 72.6 dB | 84.3 dB (ss_70) | 71.3 dB (fs_70) |
 | polarity | −30 to 30° | −7.5° | −9.2° | −8.4° (sf_70) | −10.1° (tt_70) |
 | loop_pm | ≥ 45° | 76.3° | 73.1° | 74.96° (sf_0) | 67.5° (ss_0) |
-| step_recovery | ≤ 1000 ms | 121.7 ms | 29.8 ms | 132.3 ms (ss_70) | 101.1 ms (fs_70) |
-| power_up | ≤ 1000 ms | 1500 ms, missed | 14.0 ms | 1500 ms at every corner, missed | 95.5 ms (ss_0) |
+| step_recovery | ≤ 1000 ms | 122.0 ms | 75.0 ms | 140.3 ms (ss_70) | 102.4 ms (fs_70) |
+| power_up, 1 ms ramp | ≤ 1000 ms | 1500 ms, missed | 0.994 ms | 1500 ms at every corner, missed | 0.995 ms (ff_70) |
 | req_agree | −10 to 10 % | 1.34 % | 8.35 % | 4.34 % (ff_70) | 9.35 % (ff_70) |
 | a2_loop_pm | ≥ 45° | | 70.7° | | 70.3° (fs_70) |
 | f_hp_mc, 30 samples at ff_0 | ≤ 100 Hz | | | 28.95 Hz | 46.26 Hz |
 | f_lp_mc, 30 samples at ff_70 | ≥ 5000 Hz | | | 6285 Hz | 4878 Hz, missed in 2 |
 | supply_mc, 30 samples at ff_70 | ≤ 4 uA | | | 3.754 uA | 3.801 uA |
 | cmrr_mc, 30 samples at tt_27 | ≥ 60 dB | | | 74.6 dB | 67.0 dB |
-| step_recovery_mc, 30 samples at ss_70 | ≤ 1000 ms | | | 1500 ms, missed | 1500 ms, missed in 24 |
-| power_up_mc, 30 samples at tt_27 | ≤ 1000 ms | | | 1500 ms, missed | 206.9 ms |
+| step_recovery_mc, 30 samples at ss_70 | ≤ 1000 ms | | | 1500 ms, missed in 19 | 1500 ms, missed in 24 |
+| power_up_mc, 30 samples at tt_27, 1 ms ramp | ≤ 1000 ms | | | 1500 ms, missed in 30 | 101.2 ms |
 | nef (stretch) | ≤ 5 | 4.70 | 5.00 | 5.57 (ff_0) | 5.87 (ff_0) |
 | psrr_mc (stretch), 30 samples at tt_27 | ≥ 50 dB | | | 82.4 dB | 59.0 dB |
 | area (stretch) | ≤ 60000 um² | | 216376 um² | | |
 
-The extraction lowers f_lp by about a fifth: the layout adds about 180 fF on each output and 200 fF on each summing node, and A1's own wiring 125 fF on each input. A1's tail went from 12 to 14 units for it (doc/amplifiers.rst). Power-up is met on the extraction and missed on the schematic: after the ramp the summing nodes' common mode sits where the capacitive division of the ramp leaves it, and on the extraction the division, with the parasitic capacitance to VDD, VSS and the inputs, lands within 10 mV of the operating point, where the schematic's lands 100 to 200 mV off and settles only through the pseudo-resistors in seconds (doc/pseudores_study.rst, Power-up); no design change made that happen. doc/nap_bioamp.rst, section Layout, gives the summing nets' capacitances on the block beside the array's own.
+The extraction lowers f_lp by about a fifth: the layout adds about 180 fF on each output and 200 fF on each summing node, and A1's own wiring 125 fF on each input. A1's tail went from 12 to 14 units for it (doc/amplifiers.rst). The power_up figures are for the bench's 1 ms ramp of VDD and IBIAS. On the extraction the summing nodes XP, XN, YP and YN come within 10 mV of their operating points at 0.993 to 0.995 ms, as the ramp ends, at every corner and in every sample at tt_27, and stay there, so nothing is left to settle through the pseudo-resistors; OUTP − OUTN settles by 0.88 ms at the corners and, from each sample's own offset, by 101.2 ms over the samples. On the schematic, after the same ramp, XP and XN still sit 166 to 265 mV above their operating points at the end of the run, because they settle only through the pseudo-resistors, in seconds (doc/pseudores_study.rst, Power-up), so the row is missed there. The runs do not show what in the extraction makes the difference, and no design change made it. With a 10 ms ramp the extraction misses as well: one run of the power-up bench at ss_0 read the bench's 1500 ms, with XP and XN 209 mV and YP and YN 9.6 mV above their operating points at the end, while OUTP − OUTN settled in 22.5 ms and the tone read the ac gain within 0.03 dB. doc/nap_bioamp.rst, section Layout, gives the summing nets' capacitances on the block beside the array's own.
 
 ## Documents
 
@@ -87,7 +87,7 @@ The specification is locked. signoff/primitives.limits.toml, signoff/bioamp.limi
 
 .ci/run installs any missing system package, then runs `make` and `make sizing`, then `make test` beside `make signoff`, and fails on a failed test or on any SIGNOFF FAIL or ERROR. It passes with an empty HOME. pytest keeps to one core, so the tests run beside the sign-off runs, and their output is printed when they end.
 
-The run was timed on two cores with the command below, from a fresh clone and an empty HOME. It must stay under 60 minutes, and it is timed again whenever benches are added.
+The run was timed on two cores with the command below, from a fresh clone and an empty HOME. It must stay under 60 minutes, and it is timed again whenever benches are added. The last run of the table and the run of the commit before it, made side by side on one machine, both took over 60 minutes, so the two-core budget stands open in signoff/pending (plan:ci:two_core_time).
 
     git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
@@ -104,3 +104,4 @@ The run was timed on two cores with the command below, from a fresh clone and an
 | nap_bias and nap_prbias laid out, the ac bench reading their extraction | 2858 s |
 | nap_bioamp laid out and every row run on its extraction, step and power-up benches 1.5 s long (timed while other runs used the machine's other cores) | 3385 s |
 | the front end's three faults on their own extractions, the power-up tone 10 ms long, and the tests run beside the sign-off runs | 3097 s |
+| breakpoint trains over the step and the power-up ramp; timed beside a run of the commit before them on two other cores, which took 4636 s | 4880 s |
