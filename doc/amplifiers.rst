@@ -2,8 +2,8 @@ Amplifiers and bias
 ===================
 
 The front end has two amplifiers, A1 (nap_ota1) and A2 (nap_ota2), and the bias network nap_bias
-gives every gate voltage of both. All three are schematics, held to their benches at every corner,
-with no layout yet.
+gives every gate voltage of both. All three are laid out (layout/ota.tcl and layout/bias.tcl), pass
+drc, lvs and pex, and their benches run on their extractions at every corner.
 
 nap_bias
 --------

@@ -20,11 +20,16 @@ negative. The block's INN pin drives the array's INP terminal, whose C3 ends on 
    * - INP, INN
      - electrode inputs, AC coupled through C3
    * - OUTP, OUTN
-     - outputs, OUTP − OUTN = +200·(INP − INN) at midband, common mode at VCM
+     - outputs, OUTP − OUTN = +200·(INP − INN) at midband, common mode at VCM. The rows hold with 1 pF
+       from each output to VSS. A larger load lowers f_lp, and a lighter one lowers the phase margin of
+       A1's common-mode loop, 67.5° at worst (ss_0) with 1 pF on the extraction (`Post-layout
+       figures`_).
    * - VCM
      - mid-rail reference, VDD/2, gate only
    * - IBIAS
-     - 100 nA reference, sourced into the pin from VDD outside the block
+     - 100 nA reference, sourced into the pin from VDD outside the block. The rows hold at 100 nA. A
+       lower current lowers f_lp, whose margin is least at ff_70, 5236 Hz on the extraction against the
+       5000 Hz limit (`Post-layout figures`_).
 
 Benches
 -------
