@@ -280,13 +280,14 @@ bench's floor, reads the run's length, so one whose outputs only follow VCM can'
 Both benches limit the time step to 1 ms and set trtol to 1, and both put breakpoints over the event
 that sets their figure, because the charge that the pseudo-resistors and the ramp leave on the floating
 summing nodes is not watched by ngspice's step control. After the step the outputs ring through about a
-volt for up to about 250 us, and the step bench breaks the steps every 0.5 us over the first 0.1 ms,
-every 2 us to 0.5 ms and every 25 us to 2 ms. The power-up bench breaks them every 20 us over the ramp
-and the 2 ms after it. Halving every spacing moved step.settle_ms by 1.0 % at tt_27, by 1.6 % or less
-at the nine other corners and by 3.6 % at ss_70 (65.5 to 67.9 ms), and moved powerup.settle_ms by under
-0.001 ms at every corner (``signoff sim signoff/bioamp.toml step powerup --samples 0`` on copies with
-the spacings halved). Halving the 1 ms limit does not change the steps inside the trains, so it is no
-check of them.
+volt for up to about 250 us (142 to 251 us over the corners, read from ``signoff sim
+signoff/bioamp.toml step --samples 0`` on a copy with a breakpoint every 0.5 us over 2 ms), and the
+step bench breaks the steps every 0.5 us over the first 0.1 ms, every 2 us to 0.5 ms and every 25 us to
+2 ms. The power-up bench breaks them every 20 us over the ramp and the 2 ms after it. Halving every
+spacing moved step.settle_ms by 1.0 % at tt_27, by 1.6 % or less at the nine other corners and by 3.6 %
+at ss_70 (65.5 to 67.9 ms), and moved powerup.settle_ms by under 0.001 ms at every corner (``signoff
+sim signoff/bioamp.toml step powerup --samples 0`` on copies with the spacings halved). Halving the 1
+ms limit does not change the steps inside the trains, so it is no check of them.
 
 .. list-table:: Step recovery and power-up, 1 ms ramp
    :header-rows: 1
